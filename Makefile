@@ -1,0 +1,52 @@
+# kawa-boost build
+
+PDK_ROOT ?= /opt/pdk
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON ?= python3
+BLOCKS := cells/kawa_boost.spice cells/doubler_core.spice cells/lsdrv.spice \
+          cells/clkgen.spice cells/divider.spice cells/comparator.spice
+TOP_NETS := vdd 0 clk vref en vplus cal_done
+
+.PHONY: all run test pytest clean
+
+all: build/calsar.spice build/calsar.vvp build/stress/pump.ctl
+
+# calibration logic, mapped to kit cells
+build/calsar.json: rtl/calsar.sv flow/synth.tcl
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/calsar_synth.log -c flow/synth.tcl -- build
+
+build/calsar.spice: build/calsar.json flow/spice_netlist.py
+	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar
+
+# calibration logic for the offset bench's co-simulation
+build/calsar.vvp: rtl/calsar.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# stress probes of the pump, drivers and level shifters
+build/stress/pump.ctl: $(BLOCKS) build/calsar.spice meas/stress.py
+	@mkdir -p build/stress
+	$(PYTHON) meas/stress.py $(BLOCKS) build/calsar.spice --top kawa_boost --path xdut \
+	    --nets "$(TOP_NETS)" --blocks doubler_core,lsdrv --output build/stress/pump
+
+# whole regulator at typical
+run: all
+	signoff sim signoff/kawa_boost.toml startup --corner tt
+	signoff sim signoff/kawa_boost.toml regulation --corner tt --at iload=50e-6
+
+# every sign-off configuration, then the unit tests
+test: all
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* kawa-boost system fixture
+
+* supply through 1 ohm, from supply_start up to vdd
+vsup vdd_src 0 pwl(0 {supply_start} {ramp} {vdd})
+rsup vdd_src vdd 1
+
+* 4 MHz clock from a system gate on the same supply, 2 ns edges, 1 kohm
+vclk_unit clk_unit 0 pulse(0 1 {clk_delay} 2n 2n {0.5/fclk-2n} {1/fclk})
+bclk clk_src 0 v = v(vdd_src) * v(clk_unit)
+rclk clk_src clk 1k
+
+* reference through 10 kohm, up with the supply
+bref vref_src 0 v = {vref} * v(vdd_src) / {vdd}
+rref vref_src vref 10k
+
+* power-good through 1 kohm
+ven en_unit 0 pwl(0 0 {t_en} 0 {t_en + 2n} 1)
+ben en_src 0 v = v(vdd_src) * v(en_unit)
+ren en_src en 1k
+
+xdut vdd 0 clk vref en vplus cal_done kawa_boost
+
+* load, full current only above 0.2 V so that it never pulls V+ below ground
+bload vplus 0 i = v(load_level) * min(1, max(0, v(vplus) / 0.2))
+
+* probes
+.save v(vplus) v(vdd) i(vsup) v(cal_done) v(en) v(xdut.p1) v(xdut.vmid) v(xdut.dec)
+.save v(load_level)
+
+* corner figures for the measures
+.csparam vdd_nominal={vdd}
+.csparam period={1/fclk}

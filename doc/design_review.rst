@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before the design started, by reviewers who had only
+the requirements and the plan. A second review of the plan, after the first
+cut, added two cases (R2-1 and R2-2). Each finding below gives the failing
+case, its severity, the fix, and the test or run that covers it, with its
+result in the schematic runs named in ``doc/results.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and its result now
+   * - DR-1
+     - Slow corner, 50 uA. With the stage-1 NMOS body at VSS its threshold
+       rises to about 1.0 V against a refill gate drive of 0.93 to 1.08 V,
+       so V+ open-loop falls below 3.0 V.
+     - serious
+     - Stage-1 NMOS in an isolated p-well with p-well and isolation at VDD.
+     - Core bench at ss_1v08_0c, 51 uA, pumping every half-cycle: V+ open
+       loop 3.357 V (budget 3.3 V), refill overdrive 0.189 V (budget
+       0.1 V), each top plate refilled to 1.0795 V. With the p-well at VSS
+       the same run gives 0.01 V of overdrive. Rows vplus_mean and
+       vplus_mismatch at slow.
+   * - DR-2
+     - Fast corner, no load, regulating. A stage-2 branch that has just
+       delivered holds only V+ - VMID, so with sharp edges its top plate
+       falls far below the p-well and up to 3 x VMID - V+ appears across a
+       switch.
+     - serious
+     - Stage-2 isolation at VMID. Slew-limited B2 edges (about 25 ns) with
+       the pair crossing within 0.6 ns. Schottky clamps from VMID to both
+       stage-2 top plates and from both to VPLUS, because the slew limit
+       alone left 0.58 V of forward bias in skip mode.
+     - Rows stress_ratio and stress_ratio_startup at every corner; the
+       whole-circuit benches print forward_bias_max. Core bench, skip one
+       in three at ff_1v32_70c: top plates 0.23 V below VMID and 0.25 V
+       above V+, stress ratio 1.12.
+   * - DR-3
+     - Typical, 50 uA. A gap between the two bottom plates of a pair lets
+       charge flow back from the stage output on every event.
+     - serious
+     - The non-overlap lives inside each driver (break-before-make last
+       stages). The two plates of a pair cross together.
+     - lsdrv bench: crossing gap 0.063 ns (stage 1) and 0.028 ns (stage 2)
+       at typical, 0.57 ns worst at fast. Core bench: reverse charge 2.8%
+       (stage 1) and 5.2% (stage 2) at typical. Row efficiency at typical.
+   * - DR-4
+     - Start-up. Stage 1 lifts VMID while VPLUS lags, so well junctions
+       carry the start-up current, and an ideal load pulls VPLUS below
+       ground.
+     - serious
+     - Schottky precharge diodes VDD to VMID, VDD to VPLUS and VMID to
+       VPLUS. Isolation at VMID. The bench load draws its full current only
+       above 0.2 V.
+     - Startup bench: row stress_ratio_startup and the printed
+       forward_bias_max over the whole start-up. Core bench start-up:
+       0.375 V at slow and 0.343 V at fast, each difference of the rails
+       at or below 0.34 V.
+   * - DR-5
+     - EN rises exactly on a CLK edge. Reset release in the recovery window
+       can skip bits or lose the state, and sampling on the comparator edge
+       takes each decision one code late.
+     - serious
+     - calsar is clocked 125 ns after each decision (the CLK falling edge,
+       through clkgen's logic clock). Reset asserts at once and releases
+       through two flip-flops. Every state leads to done.
+     - Startup bench (EN mid-cycle at 12.06 us). Icarus reset test
+       (``benches/calsar_reset.sv``): no unknown output, reset asserted and
+       released mid-cycle, done within 40 cycles. The case with EN on a
+       clock edge and the self-checking bench at every phase of CLK are not
+       built yet (listed in ``signoff/pending``).
+   * - DR-6
+     - The longest runs exceed the CI time.
+     - serious
+     - Regulation split into one run per load from near-regulated states,
+       a separate step bench, a hold bench, a single-transient offset bench
+       with the logic in co-simulation.
+     - The run time printed by ``.ci/run``, and the table of seconds per
+       simulated microsecond in ``doc/bench_times.rst``.
+   * - DR-7
+     - A keep-or-clear search ends 0 to 1 LSB from the trip point.
+     - minor
+     - One fixed unit on one side, off while CAL is high, shifts the result
+       by half an LSB. Majority of three decisions on the last two bits.
+     - Offset bench, 40 samples at slow: row offset_cal.
+   * - DR-8
+     - The LSB moves with gm/I over corners and temperature.
+     - minor
+     - Unit current from a replica of the input-pair bias.
+     - Comparator bench at every corner (``doc/failures/comparator.rst``
+       and ``doc/results.rst``).
+   * - DR-9
+     - The efficiency budget took VMID as 2 x VDD.
+     - minor
+     - Budget restated with the per-event charge of both stages.
+     - Row efficiency at typical.
+   * - R2-1
+     - Slow corner, EN rises with VMID near 0.78 V. A stage-1 top plate
+       must stay inside a window about 0.5 V wide while its bottom plate
+       swings by VDD, so neither switch turns on and the wells carry the
+       charge. Stage 2 behaves the same while VPLUS lags.
+     - serious
+     - Schottky clamps from each stage input to both of its top plates and
+       from both top plates to its output, 200 fingers in stage 1 and 100 in
+       stage 2. A 200 ohm rppd in series with each stage-1 bottom plate so
+       that the first edges pass through the clamps.
+     - Core bench start-up at slow and fast (see DR-4). The startup bench
+       prints forward_bias_max from the supply ramp on.
+   * - R2-2
+     - Reverse charge from the slow B2 edges was missing from the headroom
+       and efficiency budgets.
+     - serious
+     - Stage-2 switches halved (20 um NMOS, 40 um PMOS), because wide
+       switches hold the old level longer while the plates move. The
+       reverse charge is counted in the headroom figure, which comes from
+       simulation.
+     - Core bench: reverse charge 0.7/2.1% at slow, 2.8/5.2% at typical,
+       5.9/8.6% at fast (stage 1/stage 2), within the 15% bound. V+ open
+       loop at slow (DR-1) includes it.

@@ -1,0 +1,91 @@
+Level shifters and drivers: design failures
+===========================================
+
+Every figure below comes from the schematic, on the lsdrv testbench
+(``benches/lsdrv.sp``) at the corner named. Unless a note says otherwise the
+outputs were loaded with the doubler core.
+
+Stage-2 outputs stalled at low VMID
+-----------------------------------
+
+With the first-cut output pair alone (16 um PMOS, 5 um NMOS, about 1.2 mA at
+VMID = 2.1 V), B2A and B2B did not swing within a half-cycle at
+VMID = VDD - 0.4 V. At typical, with the 25 pF plate held at VMID through
+100 ohm, B2A ended its high half-cycle at 0.72 V and B2B its low one at
+0.14 V, against 90% and 10% of 0.8 V. The sg13_hv devices are in weak
+inversion at 0.8 V of gate drive and carry about 40 times less current than
+at 2.1 V, so a pair sized for the slew at the regulated VMID cannot move the
+plate in 250 ns.
+
+An assist pair (60 um PMOS, 20 um NMOS) was added. It turns on through an
+rhigh and MIM delay after its own main device, late enough that the main pair
+alone sets the 50% crossing at the regulated VMID. Each turn-off stays
+immediate. The outputs now pass 90% and 10% of VMID within the half-cycle at
+typical and fast.
+
+Delay capacitor shorted by its net name
+---------------------------------------
+
+The NMOS-side delay node was first called ``gnd``. ngspice maps that name to
+ground even inside a subcircuit, so the delay capacitor was shorted and the
+assist NMOS never turned on (B2B stayed at 0.61 V). The node is now ``gnl``.
+Never use ``gnd`` as a local net name in this project.
+
+Assist pair kicked the stage-2 top plates
+-----------------------------------------
+
+With a 0.5 Mohm delay resistor the assist turned on while the main edge was
+about 70% done at fast. The step in bottom-plate current pushed the
+top plates 0.42 V below VMID at VMID = 2 x VDD (ff_1v32_70c), beyond the
+0.4 V bound. The resistor was lengthened to 0.9 Mohm, which gave 0.36 V below
+VMID and 0.38 V above V+ at that corner. The core has since halved its stage-2
+switches, and the same case now reaches 0.38 V below VMID and 0.40 V above V+.
+In regulation (VMID = 2.26 V at fast) the top plates stay within 0.30 V.
+
+Level-shifter outputs kicked below VSS
+--------------------------------------
+
+When a shifter pull-down turned off, its channel charge drove the low output
+to -0.19 V (typical). With VMID = 2 x VDD the cross-coupled PMOS then saw
+2.6 V, a stress ratio of 2.17. A cascode on VDD did not help, because the
+cascode conducts while the output is low. A half-size dummy NMOS on each
+output, gated by the opposite input, now cancels the charge and leaves
+-0.06 V.
+
+Inner stack nodes kicked below VSS
+----------------------------------
+
+The middle nodes of the NAND stacks on VMID fell to -0.29 V at typical when a
+gate fell while the node was floating. The stress ratio over all lsdrv nets
+was 2.08 at typical and 2.16 at slow in regulation. Each stack now has the
+input that turns off first next to its rail, so that a floating inner node is
+left at a level far from the rail that the next kick pushes it towards. The
+stress ratio is now 1.85 at typical and 1.92 at slow.
+
+Crowbar current in the delay gates
+----------------------------------
+
+The NAND that reads the slowly rising delay node conducted from VMID to VSS
+for tens of nanoseconds on every edge. The charge that the block drew from
+VMID for itself was 2.1 pC per pump event at typical. The PMOS on the
+delayed input is now 0.3 um by 4 um, which gives 1.5 pC per event.
+
+Stage-2 pair crossed late
+-------------------------
+
+With the 25 pF plates held at VMID through 100 ohm (before the core was
+available), the falling plate passed 50% 2.1 ns after the rising one at
+typical, because the 5 um NMOS was weaker than the 16 um PMOS. The NMOS is now
+5.5 um. With the core as the load the gap stays below 0.6 ns at every corner.
+
+Still open
+----------
+
+At slow (ss_1v08_0c) the stage-2 outputs do not swing at
+VMID = VDD - 0.4 V = 0.68 V, so works_low_vmid is 0 there. They do at 0.9 V
+and not at 0.85 V. At 0.68 V the sg13_hv PMOS carries about 0.12 uA per um,
+so 90% of VMID on 25 pF within 250 ns would need an assist PMOS of about
+500 um, and its gate charge would cost more at the regulated VMID than the
+efficiency budget allows. This affects only start-up, where stage 1 should
+lift VMID past 0.9 V within its first events. The startup bench at slow will
+show whether stage 2 then follows.

@@ -1,0 +1,61 @@
+import json
+from pathlib import Path
+
+import pytest
+
+import spice_netlist
+
+CASES = Path(__file__).parent / "cases"
+
+
+def netlist():
+    return json.loads((CASES / "gates.json").read_text())
+
+
+def pins():
+    return spice_netlist.cell_pins((CASES / "cells_pins.spice").read_text())
+
+
+def test_pins_follow_the_kit_order():
+    text = spice_netlist.write_spice(netlist(), "toy", pins(), "VDD", "VSS")
+    lines = text.splitlines()
+    assert lines[1] == ".subckt toy VDD VSS a q1 q0"
+    assert "Xabc_1 q0 a VDD VSS sg13g2_inv_1" in lines
+    # a constant 1 input goes to the supply
+    assert "Xabc_2 q1 a VDD VDD VSS sg13g2_nand2_1" in lines
+
+
+def test_buses_are_written_msb_first():
+    text = spice_netlist.write_spice(netlist(), "toy", pins(), "VDD", "VSS")
+    assert text.splitlines()[1].endswith("q1 q0")
+
+
+def test_unknown_cell_fails():
+    data = netlist()
+    data["modules"]["toy"]["cells"]["$abc$1"]["type"] = "sg13g2_mystery_1"
+    with pytest.raises(ValueError):
+        spice_netlist.write_spice(data, "toy", pins(), "VDD", "VSS")
+
+
+def test_unconnected_pin_fails():
+    data = netlist()
+    del data["modules"]["toy"]["cells"]["$abc$2"]["connections"]["B"]
+    with pytest.raises(ValueError):
+        spice_netlist.write_spice(data, "toy", pins(), "VDD", "VSS")
+
+
+def test_undriven_constant_fails():
+    data = netlist()
+    data["modules"]["toy"]["cells"]["$abc$2"]["connections"]["B"] = ["x"]
+    with pytest.raises(ValueError):
+        spice_netlist.write_spice(data, "toy", pins(), "VDD", "VSS")
+
+
+def test_garbled_json_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.json"
+    broken.write_text("{\"modules\": ")
+    monkeypatch.setattr("sys.argv", ["spice_netlist.py", str(broken),
+                                     str(CASES / "cells_pins.spice"),
+                                     str(tmp_path / "out.spice"), "--top", "toy"])
+    with pytest.raises(json.JSONDecodeError):
+        spice_netlist.main()
