@@ -99,7 +99,7 @@ clower inp 0 2p
 
 xdut vdd 0 inp inn ckc cal t5 t4 t3 t2 t1 t0 dec comparator
 
-* DEC load: a gate input and its wire
+* DEC load, a gate input and its wire
 xload_n dec_load dec 0 0 sg13_lv_nmos w=0.74u l=0.13u
 xload_p dec_load dec vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 cload dec 0 5f

@@ -5,10 +5,10 @@ kawa-boost regulation testbench
 .include cells/clkgen.spice
 .include cells/divider.spice
 .include cells/comparator.spice
-.include build/calsar.spice
+.include benches/calsar_rtl.spice
 .include build/stress/pump.save
 
-* V+ and VMID near regulation from the start, 1 us supply ramp, calibration first
+* pump near regulation from the start, 1 us supply ramp, calibration first
 * With no load an event comes only every few tens of microseconds, so that
 * run is longer to hold several whole skip periods.
 .param iload=50u supply_start=0 ramp=1u t_en=2.06u clk_delay=125n
@@ -18,10 +18,15 @@ kawa-boost regulation testbench
 .csparam half={vdd / 2}
 vload load_level 0 {iload}
 .include benches/fixture.inc
-.ic v(vplus)=3.0 v(xdut.vmid)={2 * vdd - 0.3}
+.param vmid0={1.94 + (vdd - 1.08) * 4 / 3}
+* states of the pump with P1 low, as the clock generator leaves reset
+.ic v(vplus)=3.0 v(xdut.vmid)={vmid0}
+.ic v(xdut.xcore.t1a)={vdd} v(xdut.xcore.t1b)={vmid0} v(xdut.xcore.t2a)={vmid0} v(xdut.xcore.t2b)=3.0
+.ic v(xdut.b1a)=0 v(xdut.b1b)={vdd} v(xdut.b2a)=0 v(xdut.b2b)={vmid0}
+.ic v(xdut.xcore.p1a)=0 v(xdut.xcore.p1b)={vdd}
 
 .control
-tran 1n $&tstop 0 10n uic
+tran 1n $&tstop 0 10n
 let stress_from = settle
 source $ROOT/build/stress/pump.ctl
 

@@ -38,7 +38,8 @@ xinv_minus_p track_minus_low track_minus VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * input sampling switches, identical on both sides
 * They track while CKC is low and hold through the decision, so the kickback
 * stays on the gates and TAP and VREF see no charge that depends on CAL.
-xplus_inp_n plus track_inp INP VSS sg13_lv_nmos w=0.5u l=0.13u ; settles the gate in a few ns at 0.6 V
+* settles the gate in a few ns at 0.6 V
+xplus_inp_n plus track_inp INP VSS sg13_lv_nmos w=0.5u l=0.13u
 xplus_inp_p plus track_inp_low INP VDD sg13_lv_pmos w=0.5u l=0.13u
 xplus_inn_n plus track_ref INN VSS sg13_lv_nmos w=0.5u l=0.13u
 xplus_inn_p plus track_ref_low INN VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -49,23 +50,29 @@ xminus_inp_n minus VSS INP VSS sg13_lv_nmos w=0.5u l=0.13u
 xminus_inp_p minus VDD INP VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * reference decoupling, bottom plate on VSS
-xdecouple INN VSS cap_cmim w=36u l=36u ; 2 pF, the sampling charge settles through 10 kohm in reset
+* 2 pF, the sampling charge settles through 10 kohm in reset
+xdecouple INN VSS cap_cmim w=36u l=36u
 
 * StrongARM
-xpair_plus drain_plus plus tail VSS sg13_lv_nmos w=14.6u l=0.5u ng=4 ; sets the LSB against the trim fingers, 2.0 mV offset sigma
+* sets the LSB against the trim fingers, 2.0 mV offset sigma
+xpair_plus drain_plus plus tail VSS sg13_lv_nmos w=14.6u l=0.5u ng=4
 xpair_minus drain_minus minus tail VSS sg13_lv_nmos w=14.6u l=0.5u ng=4
-xlatch_n_plus out_plus out_minus drain_plus VSS sg13_lv_nmos w=1u l=0.5u ; long enough that its offset, divided by the pair gain, stays below 1 mV
+* long, so its offset divided by the pair gain stays well below the pair offset
+xlatch_n_plus out_plus out_minus drain_plus VSS sg13_lv_nmos w=1u l=0.5u
 xlatch_n_minus out_minus out_plus drain_minus VSS sg13_lv_nmos w=1u l=0.5u
 xlatch_p_plus out_plus out_minus VDD VDD sg13_lv_pmos w=1u l=0.5u
 xlatch_p_minus out_minus out_plus VDD VDD sg13_lv_pmos w=1u l=0.5u
-xreset_out_plus out_plus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; resets within 10 ns
+* resets within 10 ns
+xreset_out_plus out_plus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xreset_out_minus out_minus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xreset_drain_plus drain_plus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xreset_drain_minus drain_minus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xtail tail clock VSS VSS sg13_lv_nmos w=0.3u l=3u ; weak, so the pair and fingers run in weak inversion
+* weak, so the pair and fingers run in weak inversion
+xtail tail clock VSS VSS sg13_lv_nmos w=0.3u l=3u
 
 * output inverters keep the latch state off the StrongARM outputs
-xwin_plus_n win_plus out_plus VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; small, little crowbar current on the slow output fall
+* small, little crowbar current on the slow output fall
+xwin_plus_n win_plus out_plus VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xwin_plus_p win_plus out_plus VDD VDD sg13_lv_pmos w=0.15u l=0.26u
 xwin_minus_n win_minus out_minus VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xwin_minus_p win_minus out_minus VDD VDD sg13_lv_pmos w=0.15u l=0.26u
@@ -81,7 +88,8 @@ xlatch_low_p1 latch_low_stack dec_high VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xlatch_low_p2 dec_low win_minus latch_low_stack VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * output buffer and its dummy
-xdec_n DEC dec_low VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drives a few gate loads in 1 ns
+* drives a few gate loads in 1 ns
+xdec_n DEC dec_low VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xdec_p DEC dec_low VDD VDD sg13_lv_pmos w=1u l=0.13u
 xdummy_n dummy dec_high VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xdummy_p dummy dec_high VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -116,7 +124,8 @@ xarray0 group_plus0 group_minus0 plus minus tail VSS trim_1
 xfixed group_dummy group_fixed plus minus tail VSS trim_1
 
 * finger drain switches
-xconnect5_minus drain_minus T5 group_minus5 VSS sg13_lv_nmos w=6.4u l=0.13u ng=32 ; one 0.2 um finger per trim finger, so every array lags alike
+* one 0.2 um finger per trim finger, so every array lags alike
+xconnect5_minus drain_minus T5 group_minus5 VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
 xconnect5_plus drain_plus clear5 group_plus5 VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
 xconnect4_minus drain_minus T4 group_minus4 VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
 xconnect4_plus drain_plus clear4 group_plus4 VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
@@ -154,7 +163,8 @@ cwire_tail tail VSS 5f
 
 * trim finger pair, one finger on each side
 .subckt trim_1 drain_plus drain_minus plus minus tail VSS
-xfinger_plus drain_plus plus tail VSS sg13_lv_nmos w=0.6u l=0.5u ; pair length, 0.3 um2 for about 20 % unit matching
+* pair length, 0.3 um2 for about 20 % unit matching
+xfinger_plus drain_plus plus tail VSS sg13_lv_nmos w=0.6u l=0.5u
 xfinger_minus drain_minus minus tail VSS sg13_lv_nmos w=0.6u l=0.5u
 .ends trim_1
 
