@@ -17,7 +17,7 @@ build/calsar.json: rtl/calsar.sv flow/synth.tcl
 	TMPDIR=/tmp yosys -q -l build/calsar_synth.log -c flow/synth.tcl -- build
 
 build/calsar.spice: build/calsar.json flow/spice_netlist.py
-	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar
+	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar --include $(STDCELLS)
 
 # calibration logic for the offset bench's co-simulation
 build/calsar.vvp: rtl/calsar.sv
@@ -40,7 +40,7 @@ test: all
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run $$config -j 8 || status=1; \
 	done; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status

@@ -1,5 +1,10 @@
 * kawa-boost system fixture
 
+* Without the tight charge tolerance the diodes on VDD stop the run with
+* "timestep too small" once the logic clock starts. The shunt keeps the
+* floating inner nodes of the kit cells defined.
+.option method=gear reltol=1e-4 chgtol=1e-15 rshunt=1e12
+
 * supply through 1 ohm, from supply_start up to vdd
 vsup vdd_src 0 pwl(0 {supply_start} {ramp} {vdd})
 rsup vdd_src vdd 1

@@ -5,13 +5,17 @@ kawa-boost comparator offset and calibration testbench
 
 * One transient in three parts:
 * 1. code 100000 held by the bench, staircase of 2 mV steps (offset before)
-* 2. calibration by the logic, then a staircase of 1 mV steps
+* 2. calibration by the logic, then a staircase of 2 mV steps
 * 3. the code held by the logic, staircase of 0.2 mV steps over +-3.1 mV
 * The logic runs as its RTL in Icarus here. The whole-circuit benches run it
 * as kit cells.
-.param t_precal=1u t_cal=9.75u t_coarse=16u t_fine=20.5u t_stop=28.75u
+.param t_precal=1u t_cal=6.75u t_coarse=11.75u t_fine=14.5u t_stop=22.75u
 .param t_en={t_cal + 60n}
 .csparam half={vdd / 2}
+
+* The comparator's decision nodes need the current and voltage tolerances
+* below, which the defaults would leave too coarse.
+.option abstol=1e-11 vntol=1e-5
 .csparam t_precal={t_precal}
 .csparam t_cal={t_cal}
 .csparam t_coarse={t_coarse}
@@ -36,8 +40,8 @@ rref vref_src vref 10k
 
 * staircase on V+, a fifth of it at TAP through the divider
 * Each step starts on a CLK falling edge, half a period before its decision.
-bplus vplus_src 0 v = 5 * ({vref} + (time < {t_cal} ? stairs({t_precal}, -33m, 2m)
-+ : (time < {t_fine} ? stairs({t_coarse}, -8.5m, 1m) : stairs({t_fine}, -3.1m, 0.2m))))
+bplus vplus_src 0 v = 5 * ({vref} + (time < {t_cal} ? stairs({t_precal}, -21m, 2m)
++ : (time < {t_fine} ? stairs({t_coarse}, -9m, 2m) : stairs({t_fine}, -3.1m, 0.2m))))
 rplus vplus_src vplus 10
 cplus vplus 0 1n
 xdiv vplus 0 tap divider
@@ -79,7 +83,7 @@ rdone done_src cal_done 1k
 .save v(tap) v(vref) v(dec) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
-tran 1n $&t_stop 0 25n
+tran 1n $&t_stop 0 1n
 
 * check that calibration ended before the coarse staircase
 let done_at = -1

@@ -11,7 +11,7 @@ kawa-boost load-step testbench
 * pump near regulation from the start, 1 us supply ramp, calibration first,
 * then 0 to 50 uA and back
 .param supply_start=0 ramp=1u t_en=2.06u clk_delay=125n
-.param step_up=25u step_down=45u
+.param step_up=12u step_down=22u
 vload load_level 0 pwl(0 0 {step_up} 0 {step_up + 10n} 50u {step_down} 50u {step_down + 10n} 0)
 .include benches/fixture.inc
 .param vmid0={1.94 + (vdd - 1.08) * 4 / 3}
@@ -24,10 +24,14 @@ vload load_level 0 pwl(0 0 {step_up} 0 {step_up + 10n} 50u {step_down} 50u {step
 .csparam step_down={step_down}
 
 .control
-tran 1n 60u 0 10n
+tran 1n 30u 0 10n
 let stress_from = step_up
-source $ROOT/build/stress/pump.ctl
-source $ROOT/benches/cycle_average.ctl
+set main_plot = $curplot
+.endc
+
+.include benches/cycle_average.ctl
+
+.control
 
 * lowest cycle average under load, highest after the load is released
 let loaded = (avg_time ge step_up) * (avg_time lt step_down)
@@ -40,5 +44,9 @@ let vplus_extreme = vplus_high
 echo "vplus_extreme = $&vplus_extreme"
 echo "vplus_low = $&vplus_low"
 echo "vplus_high = $&vplus_high"
+setplot $main_plot
 .endc
+
+* stress and junction bias from the step on
+.include build/stress/pump.ctl
 .end

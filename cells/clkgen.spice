@@ -14,14 +14,12 @@ xna Y A mid VSS sg13_lv_nmos w=1u l=0.13u
 xnb mid B VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends
 
-* three-input NOR
-.subckt clkgen_nor3 A B C Y VDD VSS
-xpa mid1 A VDD VDD sg13_lv_pmos w=3u l=0.13u
-xpb mid2 B mid1 VDD sg13_lv_pmos w=3u l=0.13u
-xpc Y C mid2 VDD sg13_lv_pmos w=3u l=0.13u
+* two-input NOR
+.subckt clkgen_nor2 A B Y VDD VSS
+xpa mid A VDD VDD sg13_lv_pmos w=2u l=0.13u
+xpb Y B mid VDD sg13_lv_pmos w=2u l=0.13u
 xna Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xnb Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xnc Y C VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
 * transmission gate, on while G is high
@@ -49,15 +47,13 @@ cwire_ckc CKC VSS 10f  $ wiring estimate, route to the comparator
 * logic clock gate
 * CAL_DONE changes just after the CLK falling edge, while the logic clock is
 * high, so it passes a latch that opens only while CLK is high. The NOR then
-* never cuts a logic clock pulse short. The clock also stops while EN is
-* low, where the logic is held in reset anyway.
+* never cuts a logic clock pulse short.
 xdl_in CAL_DONE dl ck ckb VDD VSS clkgen_tgate
 xdl_inv dl dlb VDD VSS clkgen_inv
 xdl_fbi dlb dlfb VDD VSS clkgen_inv wn=0.3u wp=0.3u  $ feedback, gated by its own transmission gate
 xdl_fb dlfb dl ckb ck VDD VSS clkgen_tgate
 xdl_out dlb done_held VDD VSS clkgen_inv
-xen_inv EN en_b VDD VSS clkgen_inv
-xckl ck done_held en_b CKL VDD VSS clkgen_nor3
+xckl ck done_held CKL VDD VSS clkgen_nor2
 cwire_ckl CKL VSS 10f  $ wiring estimate, route to the logic
 
 * toggle condition

@@ -48,7 +48,7 @@ def net_names(module, ports):
     return names
 
 
-def write_spice(netlist, top, pins, supply, ground):
+def write_spice(netlist, top, pins, supply, ground, include=None):
     module = netlist["modules"][top]
     ports = port_names(module)
     names = net_names(module, ports)
@@ -69,6 +69,9 @@ def write_spice(netlist, top, pins, supply, ground):
 
     lines = [f"* {top} gate netlist, written by flow/spice_netlist.py from Yosys",
              f".subckt {top} {supply} {ground} " + " ".join(flat)]
+    if include:
+        # the kit's cells, so that a deck needs only this file
+        lines.insert(1, f".include {include}")
     for instance, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in pins:
@@ -102,18 +105,19 @@ def main():
     parser.add_argument("--top", required=True)
     parser.add_argument("--supply", default="VDD")
     parser.add_argument("--ground", default="VSS")
+    parser.add_argument("--include", help="a file that the netlist .includes, the kit's cells")
     args = parser.parse_args()
 
     print(f"spice_netlist: reading {args.json}")
     netlist = json.loads(Path(args.json).read_text())
     pins = cell_pins(Path(args.cells).read_text())
     try:
-        text = write_spice(netlist, args.top, pins, args.supply, args.ground)
+        text = write_spice(netlist, args.top, pins, args.supply, args.ground, args.include)
     except (KeyError, ValueError) as error:
         print(f"spice_netlist: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(text)
-    print(f"spice_netlist: wrote {args.output} ({text.count(chr(10)) - 3} cells)")
+    print(f"spice_netlist: wrote {args.output} ({len(netlist['modules'][args.top]['cells'])} cells)")
     return 0
 
 
