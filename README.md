@@ -49,7 +49,38 @@ the comparator offset.
 
 ## Results
 
-RESULTS_TABLE
+Figures from CI run 4fbe635 (`.ci/run` on a clean clone, 32 min), all from
+the schematic: no block is drawn yet, and the model is not built. A row marked
+open stands in `signoff/pending` with its reason. Corners: tt is 1.2 V, 27 C;
+ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x.
+
+| Row | Limit | Measured | Corner | Source | State |
+|---|---|---|---|---|---|
+| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | no value: run cut off at 12 min | tt | schematic, calsar as kit cells | open |
+| function: the same at every corner | 2.88 to 3.12 V | no value: cut off at tt and ff, timestep too small at 16.9 us at ss | all | schematic | open |
+| startup_us | at most 100 us | no value (calibration done at 16.5 us at ss) | all | schematic | open |
+| stress_ratio_startup | at most 2.0 | no value | all | schematic | open |
+| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 3.036 V at 50 uA; ff 3.013, 3.018, 3.020 V at 0, 25, 50 uA; 5 of 9 runs no value | tt, ff | schematic, calsar as RTL | open |
+| ripple_pp | at most 100 mV | 72.9 mV at 50 uA; ff 33, 50, 64 mV | tt, ff | schematic | open |
+| stress_ratio | at most 2.0 | 1.88 at 50 uA; ff 1.78 to 1.84 | tt, ff | schematic | open |
+| efficiency, 50 uA | at least 45% (stretch 55%) | 60.6% | tt | schematic | met |
+| iq_noload | at most 12 uA | no value: no pump event in 12 to 60 us (ff gives 17.4 uA, not judged) | tt | schematic | open |
+| offset_cal, 40 samples | at least 39 of 40 within 3 mV | 25 ran, all within 2.9 mV; 15 stopped with timestep too small | ss | schematic, calsar as RTL | open |
+| vplus_mismatch, 8 samples | 2.88 to 3.12 V | no value | ss | schematic | open |
+| step | 2.88 to 3.12 V | 2.995 and 3.029 V; ff 2.990 and 3.023 V; ss no value | tt, ff | schematic | open |
+| model_error | at most 20 mV | model not built | tt | model | open |
+| logic_bench | 0 failures | not built | tt | model | open |
+| logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | flow not run | | flow | open |
+| core_headroom (own) | at least 3.3 V | 3.355 V | ss | schematic | met |
+| core_overdrive (own) | at least 0.1 V | 0.188 V | ss | schematic | met |
+| core_reverse_charge (own) | at most 15% | 2.1, 5.3, 8.7% | ss, tt, ff | schematic | met |
+| startup_forward_bias (own) | at most 0.4 V | no value | all | schematic | open |
+| regulation_forward_bias (own) | at most 0.4 V | 0.267 V at 50 uA; ff 0.250 to 0.257 V | tt, ff | schematic | open |
+| comparator_lsb (own) | at most 1.0 mV | 0.573, 0.690 mV; ff search failed (reads -7.28) | ss, tt, ff | schematic | open |
+| comparator_range_low (own) | at most -16 mV | -17.8 mV | ss | schematic | met |
+| comparator_range_high (own) | at least 16 mV | 18.3 mV | ss | schematic | met |
+| comparator_decision (own) | at most 40 ns | 17.5 ns | ss | schematic | met |
 
 ## Building and testing
 
