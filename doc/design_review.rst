@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before the design started, by reviewers who had only
 the requirements and the plan. A second review of the plan, after the first
 cut, added two cases (R2-1 and R2-2). Each finding below gives the failing
-case, its severity, the fix, and the test or run that covers it, with its
-result in the schematic runs named in ``doc/results.rst``.
+case, its severity, the fix, and the test or run that covers it. The figures
+in the table come from the block benches as they were run while each block
+was designed (schematic). The figures of the sign-off run are in
+``doc/results.rst`` and may differ in the last digit; the state of each row
+in that run is listed below the table.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +126,25 @@ result in the schematic runs named in ``doc/results.rst``.
      - Core bench: reverse charge 0.7/2.1% at slow, 2.8/5.2% at typical,
        5.9/8.6% at fast (stage 1/stage 2), within the 15% bound. V+ open
        loop at slow (DR-1) includes it.
+
+State in CI run 4fbe635 (schematic)
+-----------------------------------
+
+- DR-1: core_headroom 3.355 V and core_overdrive 0.188 V at slow, met. Rows
+  vplus_mean and vplus_mismatch at slow gave no value (timestep too small),
+  open.
+- DR-2: stress_ratio 1.78 to 1.88 and forward bias 0.25 to 0.27 V where the
+  regulation runs finished (typical 50 uA, fast at every load); the other
+  runs and stress_ratio_startup gave no value, open.
+- DR-3 and DR-9: efficiency 60.6 % at typical and 50 uA, met.
+- DR-4 and R2-1: startup_forward_bias gave no value (the startup runs do not
+  finish), open.
+- DR-5: logic_reset 0 unknown outputs, met. The startup bench calibrated at
+  slow (done at 16.5 us) and stopped at 16.9 us.
+- DR-6: the whole CI run took 32 minutes, with the whole-circuit runs cut
+  (``doc/bench_times.rst``); the startup runs hit their 12-minute limit.
+- DR-7: offset_cal, 25 of 40 samples ran, all within 2.9 mV; 15 stopped with
+  timestep too small, open.
+- DR-8: comparator LSB 0.573 mV at slow and 0.690 mV at typical; at fast the
+  bench's trip search failed, open.
+- R2-2: core_reverse_charge 2.1, 5.3 and 8.7 % at slow, typical and fast, met.
