@@ -102,3 +102,13 @@ of TAP at every step, and the rest of each step reaches TAP only through the
 480 kohm divider, over several microseconds. The search now ends in a tracking
 run of 0.3 mV steps, and the trip point is taken from the pin levels
 (INP minus INN, 1 ns before each clock edge) of the last six decisions.
+
+Trip search without a bracket at fast
+-------------------------------------
+
+In CI run 4fbe635 (schematic, comparator bench) the trip search at
+ff_1v32_70c ended with a bracket 1029 mV wide. The trip at code 111111 then
+read -486 mV and the LSB read -7.28 mV. At slow and typical the same search
+closed to 0.29 and 0.27 mV. An earlier run of the block bench gave an LSB of
+0.91 mV at fast. Cause: not found yet. Fix: none yet. Row comparator_lsb
+stands in ``signoff/pending``.

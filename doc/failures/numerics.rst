@@ -55,3 +55,23 @@ An EN gate on CKL, beside the done latch, was tried in the clock generator.
 With it the co-simulated logic did not leave reset on the offset bench as the
 bench expected, and the gate was taken out: CKL is gated by the done latch
 alone, and the logic's own two-flip-flop synchroniser releases its reset.
+
+No pump event without load
+--------------------------
+
+In CI run 4fbe635 (schematic, regulation bench, no load) the pump made no
+event between 12 and 60 us at typical and at slow, so iq_noload has no window
+of whole skip periods. At fast the same run gave events and 17.4 uA. Cause:
+not found yet (V+ staying above the trip point that long is more than the
+kick of one event explains). Fix: none yet. Row iq_noload stands in
+``signoff/pending``.
+
+Figures printed after an aborted run
+------------------------------------
+
+When the transient stops with "timestep too small", the control blocks of the
+regulation, step and startup decks still run on the partial waveforms and
+print figures (the slow step run printed 0 V). signoff reports the abort and
+takes no figure from such a run, but the decks themselves should give none.
+Fix, not made yet: quit before any measure when the last time point is short
+of the stop time.
