@@ -12,12 +12,15 @@ TOP_NETS := vdd 0 clk vref en vplus cal_done
 all: build/calsar.spice build/calsar.vvp build/stress/pump.ctl
 
 # calibration logic, mapped to kit cells
+# Until the logic is placed, every net carries 1 fF plus 1 fF for each cell
+# pin on it, about 10 um of route a pin.
 build/calsar.json: rtl/calsar.sv flow/synth.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/calsar_synth.log -c flow/synth.tcl -- build
 
 build/calsar.spice: build/calsar.json flow/spice_netlist.py
-	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar --include $(STDCELLS)
+	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar --include $(STDCELLS) \
+	    --wire 1 1
 
 # calibration logic for the offset bench's co-simulation
 build/calsar.vvp: rtl/calsar.sv

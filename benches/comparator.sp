@@ -1,14 +1,18 @@
 comparator testbench: trip point, trim range, decision time, supply current
 
 .include cells/comparator.spice
+.include cells/divider.spice
 
-* looser absolute tolerances, the defaults stop some runs at clock edges
-.options abstol=1e-11 vntol=1e-5
+* The whole-circuit options, with finer absolute tolerances for the decision
+* nodes. Looser steps stop runs at clock edges (doc/failures/numerics.rst).
+.options method=gear reltol=1e-4 chgtol=1e-15 abstol=1e-11 vntol=1e-5
 
 * timing and search schedule
 * Each block sets one code: a settling cycle, a binary search that steps TAP by
 * step/2^k after each CKC falling edge, then a tracking run of small steps that
-* follows the slow drift of TAP behind its 480 kohm.
+* follows the slow drift of TAP behind its 480 kohm. After the large steps of
+* the code 000000 and 111111 blocks TAP drifts by about 0.3 mV a cycle at fast
+* and hot, so those blocks track in 1 mV steps.
 .param tper={1/fclk}
 .param tfirst=0.5u
 .param tblock={tfirst + 4*tper}
@@ -23,6 +27,7 @@ comparator testbench: trip point, trim range, decision time, supply current
 .param step_first=32m
 .param step_next={sweep > 0.5 ? 2m : 32m}
 .param step_track={sweep > 0.5 ? 0.1m : 0.3m}
+.param step_track_range={sweep > 0.5 ? 0.1m : 1m}
 .param cal=0
 .param tstop={tblock + (nb_first + (nblocks - 1)*nb + 4)*tper}
 .csparam tper={tper}
@@ -73,7 +78,7 @@ rt0 t0_source t0 1k
 * search step, clear and the +-0.5 mV square for the decision time
 bbinary binary 0 v = v(block) < 0.5 ? {nbin_first} : {nbin}
 bsize size 0 v = (v(block) > -0.5 && v(block) < {nblocks - 0.5} && v(phase) > 0.5) ?
-+ (v(phase) < v(binary) + 0.5 ? (v(block) < 0.5 ? {step_first} : {step_next})*pow(2, 1 - v(phase)) : {step_track}) : 0
++ (v(phase) < v(binary) + 0.5 ? (v(block) < 0.5 ? {step_first} : {step_next})*pow(2, 1 - v(phase)) : (v(block) < 1.5 ? {step_track_range} : {step_track})) : 0
 bclear clear 0 v = (v(block) > -0.5 && v(block) < {nblocks - 0.5} && v(phase) < 0.5 &&
 + ({sweep} < 0.5 || v(block) < 0.5)) ? 1 : 0
 bsquare square 0 v = ({sweep} < 0.5 && v(shifted) > {nb_first + (nblocks - 1)*nb - 0.5}) ?
@@ -85,17 +90,12 @@ cstair stair 0 1p
 rstair stair 0 1e12
 bstair 0 stair i = v(window)*(1p/20n*v(size)*tanh(20*(2*v(dec)/{vdd} - 1)) - 1m*v(clear)*v(stair))
 
-* TAP through a compensated 3 Mohm divider from a stepped V+
-bplus vplus 0 v = 5*({vref} + v(stair) + v(square))
-* precharge TAP through 10 kohm until the search starts
-btap tap_source 0 v = {vref} + v(stair) + v(square)
-vprecharge precharge 0 pwl(0 1 {tblock - 2*tper} 1 {tblock - 2*tper + 2n} 0)
-sprecharge tap_source inp precharge 0 precharge_switch
-.model precharge_switch sw vt=0.5 vh=0.1 ron=10k roff=1e12
-rupper vplus inp 2.4meg
-cupper vplus inp 0.5p
-rlower inp 0 600k
-clower inp 0 2p
+* TAP from the divider cell on a stepped V+, which has 1 nF behind 10 ohm
+* The operating point at t = 0 sets every divider node, so no precharge.
+bplus vplus_source 0 v = 5*({vref} + v(stair) + v(square))
+rplus vplus_source vplus 10
+cplus vplus 0 1n
+xdivider vplus 0 inp divider
 
 xdut vdd 0 inp inn ckc cal t5 t4 t3 t2 t1 t0 dec comparator
 

@@ -26,11 +26,13 @@ ren en_src en 1k
 xdut vdd 0 clk vref en vplus cal_done kawa_boost
 
 * load, full current only above 0.2 V so that it never pulls V+ below ground
-bload vplus 0 i = v(load_level) * min(1, max(0, v(vplus) / 0.2))
+vload_sense vplus load_node 0
+bload load_node 0 i = v(load_level) * min(1, max(0, v(load_node) / 0.2))
 
 * probes
 .save v(vplus) v(vdd) i(vsup) v(cal_done) v(en) v(xdut.p1) v(xdut.vmid) v(xdut.dec)
-.save v(load_level)
+.save v(load_level) i(vload_sense) v(xdut.p1)
+.save v(xdut.ckc) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 
 * corner figures for the measures
 .csparam vdd_nominal={vdd}

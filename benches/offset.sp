@@ -4,18 +4,19 @@ kawa-boost comparator offset and calibration testbench
 .include cells/divider.spice
 
 * One transient in three parts:
-* 1. code 100000 held by the bench, staircase of 2 mV steps (offset before)
-* 2. calibration by the logic, then a staircase of 2 mV steps
-* 3. the code held by the logic, staircase of 0.2 mV steps over +-3.1 mV
+* 1. code 100000 held by the bench, staircase of 2 mV steps over +-15 mV
+*    (offset before)
+* 2. calibration by the logic, then a staircase of 2 mV steps over +-7 mV
+* 3. the code held by the logic, staircase of 0.25 mV steps over +-3.5 mV
 * The logic runs as its RTL in Icarus here. The whole-circuit benches run it
 * as kit cells.
-.param t_precal=1u t_cal=6.75u t_coarse=11.75u t_fine=14.5u t_stop=22.75u
+.param t_precal=1u t_cal=5u t_coarse=10u t_fine=12u t_stop=19.5u
 .param t_en={t_cal + 60n}
 .csparam half={vdd / 2}
 
-* The comparator's decision nodes need the current and voltage tolerances
-* below, which the defaults would leave too coarse.
-.option abstol=1e-11 vntol=1e-5
+* The whole-circuit options, with finer absolute tolerances for the decision
+* nodes. Looser steps stop runs at clock edges (doc/failures/numerics.rst).
+.option method=gear reltol=1e-4 chgtol=1e-15 abstol=1e-11 vntol=1e-5
 .csparam t_precal={t_precal}
 .csparam t_cal={t_cal}
 .csparam t_coarse={t_coarse}
@@ -40,8 +41,8 @@ rref vref_src vref 10k
 
 * staircase on V+, a fifth of it at TAP through the divider
 * Each step starts on a CLK falling edge, half a period before its decision.
-bplus vplus_src 0 v = 5 * ({vref} + (time < {t_cal} ? stairs({t_precal}, -21m, 2m)
-+ : (time < {t_fine} ? stairs({t_coarse}, -9m, 2m) : stairs({t_fine}, -3.1m, 0.2m))))
+bplus vplus_src 0 v = 5 * ({vref} + (time < {t_cal} ? stairs({t_precal}, -15m, 2m)
++ : (time < {t_fine} ? stairs({t_coarse}, -7m, 2m) : stairs({t_fine}, -3.5m, 0.25m))))
 rplus vplus_src vplus 10
 cplus vplus 0 1n
 xdiv vplus 0 tap divider
@@ -80,7 +81,7 @@ rt0 t0_src t0 1k
 rcal cal_src cal 1k
 rdone done_src cal_done 1k
 
-.save v(tap) v(vref) v(dec) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+.save v(tap) v(vref) v(dec) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ckc) v(rst_n)
 
 .control
 tran 1n $&t_stop 0 1n
@@ -119,16 +120,16 @@ let trips = vector(3)
 let found = vector(3)
 let part = 0
 while part lt 3
-  let t0 = starts[part]
+  let t_start = starts[part]
   let t_end = ends[part]
   let t_fall = -1
-  meas tran t_fall when v(dec)=$&half fall=1 from=$&t0 to=$&t_end
-  let index = floor((t_fall - t0) / period)
-  let first_at = t0 + 0.5 * period + 60n
+  meas tran t_fall when v(dec)=$&half fall=1 from=$&t_start to=$&t_end
+  let index = floor((t_fall - t_start) / period)
+  let first_at = t_start + 0.5 * period + 60n
   meas tran dec_first find v(dec) at=$&first_at
   let found[part] = (t_fall gt 0) * (index ge 1) * (dec_first gt half)
   if found[part]
-    let above_at = t0 + (index + 0.5) * period - 5n
+    let above_at = t_start + (index + 0.5) * period - 5n
     let below_at = above_at - period
     meas tran tap_above find v(tap) at=$&above_at
     meas tran tap_below find v(tap) at=$&below_at
@@ -147,7 +148,9 @@ else
   echo "offset_precal_out_of_range = 1"
 end
 
-* offset after calibration, fine where it lies within +-3.1 mV
+* offset after calibration, fine where it lies within +-3.5 mV
+* Where the fine staircase misses, the coarse bracket decides, and only a
+* bracket wholly within 3 mV counts as calibrated.
 let cal_ok = 0
 let cal_ok_stretch = 0
 if found[2]
@@ -158,6 +161,8 @@ if found[2]
 else
   if found[1]
     let offset_cal_mv = trips[1]
+    let cal_ok = (abs(offset_cal_mv) + 1) le 3
+    let cal_ok_stretch = (abs(offset_cal_mv) + 1) le 1.5
     echo "offset_cal_mv = $&offset_cal_mv"
   else
     echo "offset_cal_out_of_range = 1"
@@ -165,5 +170,8 @@ else
 end
 echo "cal_ok = $&cal_ok"
 echo "cal_ok_stretch = $&cal_ok_stretch"
+
+* trim code trace for meas/code_trace.py, the logic's reset standing for EN
+write code_trace.raw v(vdd) v(rst_n) v(cal_done) v(ckc) v(dec) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

@@ -5,71 +5,73 @@ kawa-boost regulation testbench
 .include cells/clkgen.spice
 .include cells/divider.spice
 .include cells/comparator.spice
-.include benches/calsar_rtl.spice
+.include build/calsar.spice
 .include build/stress/pump.save
 
-* pump near regulation from the start, 1 us supply ramp, calibration first
-* The window runs from the first pump event after settle to the last one.
-* With no load events come seldom, so that run is longer. Both lengths are
-* cut to what CI can afford (doc/bench_times.rst).
-.param iload=50u supply_start=0 ramp=1u t_en=2.06u clk_delay=125n
-.param settle=12u
-.csparam tstop={iload > 0 ? 20u : 60u}
+* supply up from t = 0 with the pump at its running levels, EN mid-cycle,
+* the load on once CAL_DONE is high
+.param iload=50u supply_start={vdd} ramp=10n t_en=0.31u clk_delay=125n
+.param settle={iload > 0 ? 3u : 1u}
+.param events={iload > 0 ? 10 : 2}
+.param t_first={iload > 0 ? 10u : 20u} t_step=2u t_limit=120u
 .csparam settle={settle}
+.csparam events={events}
+.csparam t_first={t_first}
+.csparam t_step={t_step}
+.csparam t_limit={t_limit}
 .csparam half={vdd / 2}
-vload load_level 0 {iload}
+bload_level load_level 0 v = {iload} * min(1, max(0, (v(cal_done) - {0.25 * vdd}) / {0.5 * vdd}))
 .include benches/fixture.inc
+
+* pump at its running levels with P1 low, as the clock generator leaves reset
+* V+ starts just below the trip point, so one catch-up event follows CAL_DONE
+* and, without load, the window spans the whole skip period after it.
 .param vmid0={1.94 + (vdd - 1.08) * 4 / 3}
-* states of the pump with P1 low, as the clock generator leaves reset
-.ic v(vplus)=3.0 v(xdut.vmid)={vmid0}
-.ic v(xdut.xcore.t1a)={vdd} v(xdut.xcore.t1b)={vmid0} v(xdut.xcore.t2a)={vmid0} v(xdut.xcore.t2b)=3.0
+.ic v(vplus)=2.99 v(xdut.vmid)={vmid0}
+.ic v(xdut.xcore.t1a)={vdd} v(xdut.xcore.t1b)={vmid0} v(xdut.xcore.t2a)={vmid0} v(xdut.xcore.t2b)=2.99
 .ic v(xdut.b1a)=0 v(xdut.b1b)={vdd} v(xdut.b2a)=0 v(xdut.b2b)={vmid0}
 .ic v(xdut.xcore.p1a)=0 v(xdut.xcore.p1b)={vdd}
 
 .control
-tran 1n $&tstop 0 10n
-let stress_from = settle
-
-* window of whole skip periods, from the first pump event after settling to the last
-* A failed measure keeps its old value, so both start at zero.
-let t_first = 0
-let t_last = 0
-meas tran t_first when v(xdut.p1)=$&half cross=1 from=$&settle
-meas tran t_last when v(xdut.p1)=$&half cross=last from=$&settle
-let window_us = (t_last - t_first) * 1e6
-echo "window_us = $&window_us"
-if window_us le 0
-  echo "regulation: fewer than two pump events after settling, no figures"
-  quit 1
+* run in steps until the window after settling holds enough pump events
+let checkpoint = t_first
+let enough = 0
+stop when time > $&checkpoint
+tran 1n $&t_limit 0 10n
+while enough eq 0
+  let t_now = time[length(time) - 1]
+  if t_now lt checkpoint - 1n
+    echo "regulation: transient stopped at $&t_now s, no figures"
+    quit 1
+  end
+  let cal_done_at = -1
+  meas tran cal_done_at when v(cal_done)=$&half rise=1
+  if cal_done_at gt 0
+    let t_settle = cal_done_at + settle
+    let last_event = -1
+    meas tran last_event when v(xdut.p1)=$&half cross=$&events from=$&t_settle
+    let enough = last_event gt 0
+  end
+  if enough eq 0
+    if t_now ge t_limit - 1n
+      echo "regulation: fewer than $&events pump events by $&t_limit s, no figures"
+      quit 1
+    end
+    let checkpoint = checkpoint + t_step
+    delete all
+    stop when time > $&checkpoint
+    resume
+  end
 end
+let stress_from = t_settle
+let cal_done_us = cal_done_at * 1e6
+echo "cal_done_us = $&cal_done_us"
 
-* level and ripple
-meas tran vplus_mean avg v(vplus) from=$&t_first to=$&t_last
-meas tran vplus_max max v(vplus) from=$&t_first to=$&t_last
-meas tran vplus_min min v(vplus) from=$&t_first to=$&t_last
-let ripple_pp = vplus_max - vplus_min
-echo "vplus_mean = $&vplus_mean"
-echo "ripple_pp = $&ripple_pp"
-
-* supply current and efficiency
-let supply_current = -i(vsup)
-let input_power = v(vdd) * supply_current
-let output_power = v(vplus) * v(load_level)
-meas tran idd_avg avg supply_current from=$&t_first to=$&t_last
-meas tran pin_avg avg input_power from=$&t_first to=$&t_last
-meas tran pout_avg avg output_power from=$&t_first to=$&t_last
-let iq_noload_ua = idd_avg * 1e6
-let efficiency_pct = 100 * pout_avg / pin_avg
-echo "iq_noload_ua = $&iq_noload_ua"
-echo "efficiency_pct = $&efficiency_pct"
-
-* pump events per microsecond
-let high = v(xdut.p1) gt half
-let count = length(high)
-let edges = abs(high[1, count - 1] - high[0, count - 2]) * (time[1, count - 1] ge t_first) * (time[1, count - 1] le t_last)
-let events_per_us = mean(edges) * (count - 1) / window_us
-echo "events_per_us = $&events_per_us"
+* waveforms for meas/regulation.py
+write regulation.raw v(vdd) v(vplus) v(xdut.vmid) i(vsup) i(vload_sense) v(cal_done) v(xdut.p1)
 .endc
+
+.include benches/code_trace.ctl
 
 * stress and junction bias after settling
 .include build/stress/pump.ctl

@@ -9,51 +9,81 @@ kawa-boost start-up testbench
 .include build/stress/pump.save
 
 * supply ramp 10 us, EN mid-cycle at 12.06 us, 20 uA load
-* The final level is the mean of the last 10 us.
 .param supply_start=0 ramp=10u t_en=12.06u clk_delay=125n
-.param t_stop=50u
-.csparam t_stop={t_stop}
-.csparam t_final={t_stop - 10u}
+.param t_first=30u t_step=5u t_limit=110u
+.csparam t_first={t_first}
+.csparam t_step={t_step}
+.csparam t_limit={t_limit}
 vload load_level 0 20u
 .include benches/fixture.inc
 
 .control
-tran 1n $&t_stop 0 10n
-let stress_from = 0
-set main_plot = $curplot
-
-* calibration end
-meas tran cal_done_at when v(cal_done)=0.6 rise=1
-let cal_done_us = cal_done_at * 1e6
-echo "cal_done_us = $&cal_done_us"
-.endc
-
-.include benches/cycle_average.ctl
-
-.control
-
-* final level
-* A level whose two halves of the window differ by more than 0.5% has not
-* settled, so the run gives no figure.
-let late = avg_time ge t_final
-let vplus_final = mean(vplus_avg * late) / mean(late)
-let first_half = late * (avg_time lt t_final + 5u)
-let second_half = avg_time ge t_final + 5u
-let drift = mean(vplus_avg * second_half) / mean(second_half) - mean(vplus_avg * first_half) / mean(first_half)
-let final_drift_mv = drift * 1e3
-echo "final_drift_mv = $&final_drift_mv"
-if abs(drift) gt 0.005 * vplus_final
-  echo "startup: V+ still moves in the last 10 us, no figures"
-  quit 1
+* run in steps until V+ has held its level for 10 us
+* At each checkpoint the cycle average over the last 10 us must lie within
+* 2% of its mean, and the two halves of that window within 0.5% of each
+* other. A run that reaches t_limit without settling gives no figure.
+let checkpoint = t_first
+let settled = 0
+stop when time > $&checkpoint
+tran 1n $&t_limit 0 10n
+while settled eq 0
+  let t_now = time[length(time) - 1]
+  if t_now lt checkpoint - 1n
+    echo "startup: transient stopped at $&t_now s, no figures"
+    quit 1
+  end
+  let window_start = t_now - 10u
+  meas tran level_all avg v(vplus) from=$&window_start to=$&t_now
+  let half_start = t_now - 5u
+  meas tran level_early avg v(vplus) from=$&window_start to=$&half_start
+  meas tran level_late avg v(vplus) from=$&half_start to=$&t_now
+  let worst = abs(level_late - level_early)
+  let cycle_start = window_start
+  let cycle_worst = 0
+  while cycle_start lt t_now - period / 2
+    let cycle_end = cycle_start + period
+    meas tran cycle_level avg v(vplus) from=$&cycle_start to=$&cycle_end
+    let deviation = abs(cycle_level - level_all)
+    let cycle_worst = cycle_worst + (deviation - cycle_worst) * (deviation gt cycle_worst)
+    let cycle_start = cycle_end
+  end
+  if (worst lt 0.005 * level_all) and (cycle_worst lt 0.02 * level_all)
+    let settled = 1
+  else
+    if t_now ge t_limit - 1n
+      echo "startup: V+ has not settled by $&t_limit s, no figures"
+      quit 1
+    end
+    let checkpoint = checkpoint + t_step
+    delete all
+    stop when time > $&checkpoint
+    resume
+  end
 end
+let stress_from = 0
+echo "startup: settled at $&t_now s"
+
+* final level, the mean of the last 10 us
+let vplus_final = level_all
 echo "vplus_final = $&vplus_final"
 
-* last time the cycle average lay outside 2% of final, from the start of the ramp
-let outside = abs(vplus_avg - vplus_final) gt (0.02 * vplus_final)
-let startup_us = vecmax(outside * avg_time) * 1e6
+* last time a clock-period average lay outside 2% of final, from the start
+* of the ramp, found by walking back one period at a time
+let cycle_end = t_now
+let startup_at = -1
+while (startup_at lt 0) and (cycle_end gt period)
+  let cycle_start = cycle_end - period
+  meas tran cycle_level avg v(vplus) from=$&cycle_start to=$&cycle_end
+  if abs(cycle_level - vplus_final) gt 0.02 * vplus_final
+    let startup_at = cycle_end
+  end
+  let cycle_end = cycle_start
+end
+let startup_us = startup_at * 1e6
 echo "startup_us = $&startup_us"
-setplot $main_plot
 .endc
+
+.include benches/code_trace.ctl
 
 * stress and junction bias from the supply ramp on
 .include build/stress/pump.ctl

@@ -5,30 +5,49 @@ kawa-boost load-step testbench
 .include cells/clkgen.spice
 .include cells/divider.spice
 .include cells/comparator.spice
-.include benches/calsar_rtl.spice
+.include build/calsar.spice
 .include build/stress/pump.save
 
-* pump near regulation from the start, 1 us supply ramp, calibration first,
-* then 0 to 50 uA and back
-.param supply_start=0 ramp=1u t_en=2.06u clk_delay=125n
-.param step_up=12u step_down=22u
-vload load_level 0 pwl(0 0 {step_up} 0 {step_up + 10n} 50u {step_down} 50u {step_down + 10n} 0)
-.include benches/fixture.inc
-.param vmid0={1.94 + (vdd - 1.08) * 4 / 3}
-* states of the pump with P1 low, as the clock generator leaves reset
-.ic v(vplus)=3.0 v(xdut.vmid)={vmid0}
-.ic v(xdut.xcore.t1a)={vdd} v(xdut.xcore.t1b)={vmid0} v(xdut.xcore.t2a)={vmid0} v(xdut.xcore.t2b)=3.0
-.ic v(xdut.b1a)=0 v(xdut.b1b)={vdd} v(xdut.b2a)=0 v(xdut.b2b)={vmid0}
-.ic v(xdut.xcore.p1a)=0 v(xdut.xcore.p1b)={vdd}
+* supply up from t = 0 with the pump at its running levels, EN mid-cycle,
+* calibration done by about 5 us, then 0 to 50 uA and back
+.param supply_start={vdd} ramp=10n t_en=0.31u clk_delay=125n
+.param step_up=7.06u step_down=12.06u t_stop=17u
 .csparam step_up={step_up}
 .csparam step_down={step_down}
+.csparam t_stop={t_stop}
+.csparam half={vdd / 2}
+vload load_level 0 pwl(0 0 {step_up} 0 {step_up + 10n} 50u {step_down} 50u {step_down + 10n} 0)
+.include benches/fixture.inc
+
+* pump at its running levels with P1 low, as the clock generator leaves reset
+.param vmid0={1.94 + (vdd - 1.08) * 4 / 3}
+.ic v(vplus)=2.99 v(xdut.vmid)={vmid0}
+.ic v(xdut.xcore.t1a)={vdd} v(xdut.xcore.t1b)={vmid0} v(xdut.xcore.t2a)={vmid0} v(xdut.xcore.t2b)=2.99
+.ic v(xdut.b1a)=0 v(xdut.b1b)={vdd} v(xdut.b2a)=0 v(xdut.b2b)={vmid0}
+.ic v(xdut.xcore.p1a)=0 v(xdut.xcore.p1b)={vdd}
 
 .control
-tran 1n 30u 0 10n
+tran 1n $&t_stop 0 10n
+let t_now = time[length(time) - 1]
+if t_now lt t_stop - 1n
+  echo "step: transient stopped at $&t_now s, no figures"
+  quit 1
+end
+
+* the step must find the loop regulating
+let cal_done_at = -1
+meas tran cal_done_at when v(cal_done)=$&half rise=1
+if (cal_done_at lt 0) or (cal_done_at gt step_up - 1u)
+  echo "step: calibration not done 1 us before the step, no figures"
+  quit 1
+end
+let cal_done_us = cal_done_at * 1e6
+echo "cal_done_us = $&cal_done_us"
 let stress_from = step_up
 set main_plot = $curplot
 .endc
 
+.include benches/code_trace.ctl
 .include benches/cycle_average.ctl
 
 .control

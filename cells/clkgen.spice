@@ -45,16 +45,26 @@ xckc2 ckcb CKC VDD VSS clkgen_inv wn=1.5u wp=3u  $ StrongARM clock and reset gat
 cwire_ckc CKC VSS 10f  $ wiring estimate, route to the comparator
 
 * logic clock gate
-* CAL_DONE changes just after the CLK falling edge, while the logic clock is
-* high, so it passes a latch that opens only while CLK is high. The NOR then
-* never cuts a logic clock pulse short.
-xdl_in CAL_DONE dl ck ckb VDD VSS clkgen_tgate
+* The logic clock runs only while EN is high and calibration is not done.
+* Both conditions pass a latch that opens only while CLK is high, where the
+* logic clock is low, so the gate never starts or cuts a pulse short. EN
+* releases the logic's reset at once, which may land next to the first clock
+* edge, so the logic takes it through its own two-stage synchronizer.
+xhold_inv CAL_DONE done_b VDD VSS clkgen_inv
+xhold EN done_b hold VDD VSS clkgen_nand2
+xdl_in hold dl ck ckb VDD VSS clkgen_tgate
 xdl_inv dl dlb VDD VSS clkgen_inv
 xdl_fbi dlb dlfb VDD VSS clkgen_inv wn=0.3u wp=0.3u  $ feedback, gated by its own transmission gate
 xdl_fb dlfb dl ckb ck VDD VSS clkgen_tgate
 xdl_out dlb done_held VDD VSS clkgen_inv
-xckl ck done_held CKL VDD VSS clkgen_nor2
-cwire_ckl CKL VSS 10f  $ wiring estimate, route to the logic
+xckl ck done_held ckl_nor VDD VSS clkgen_nor2
+
+* logic clock buffer
+xckl_b1 ckl_nor ckl_b VDD VSS clkgen_inv wn=0.7u wp=1.4u
+xckl_b2 ckl_b CKL VDD VSS clkgen_inv wn=3u wp=6u  $ 17 flip-flop clock pins and the route, about 100 fF, in 0.1 ns
+cwire_ckl_nor ckl_nor VSS 2f  $ wiring estimate
+cwire_ckl_b ckl_b VSS 2f  $ wiring estimate
+cwire_ckl CKL VSS 30f  $ wiring estimate, clock route across the logic
 
 * toggle condition
 xtg1 PUMP CAL_DONE toggle_b VDD VSS clkgen_nand2

@@ -1,51 +1,49 @@
 Seconds per simulated microsecond
 =================================
 
-Measured on this machine, one ngspice thread a run, schematic netlists, with
-the options of ``benches/fixture.inc`` (gear, reltol 1e-4, chgtol 1e-15,
-rshunt 1e12) unless a line says otherwise.
+Measured on this machine with ngspice 45, one thread a run, schematic
+netlists, calsar as its kit cells in the whole-circuit decks, and the
+options of ``benches/fixture.inc`` (gear, reltol 1e-4, chgtol 1e-15,
+rshunt 1e12) unless a line says otherwise. Eight to ten runs shared the
+eight cores, as they do in CI.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench, span
      - Corner
-     - Logic as
-     - Simulated
      - Wall time
      - s per us
-     - Run
-   * - startup
+     - Time points per us
+   * - startup, 0 to 40 us (ramp, calibration, pumping, regulation at 20 uA)
      - tt
-     - kit cells
-     - 35.9 us, then "timestep too small"
-     - 37 min
-     - 62
-     - ``signoff sim ... startup --corner tt``, 90 us deck
-   * - regulation
-     - tt, 50 uA
-     - RTL (d_cosim)
-     - 60 us
-     - 1,256 s
-     - 21
-     - ``signoff sim ... regulation --corner tt --at iload=5e-05``, 60 us deck
-   * - calsar alone
+     - 4,416 s
+     - 110
+     - 410 in the ramp, 1,710 calibrating, 2,720 pumping, 1,730 regulating
+   * - startup, 0 to 40 us
+     - ff_1v32_70c
+     - 3,989 s
+     - 100
+     - 450, 1,680, 2,650, 1,480
+   * - calibration only, 0.56 to 3 us after a 0.3 us ramp
      - tt
-     - kit cells
-     - clocked at 4 MHz
-     -
-     - 10
-     - block run of the gate netlist
-   * - offset
+     - 350 s for 3 us
+     - 117
+     - 1,000 accepted, 420 rejected; 88% of the time in device evaluation
+   * - offset, 19.5 us (comparator, clock generator and divider, logic as RTL)
      - ss_1v08_0c
-     - RTL (d_cosim)
-     - 22.75 us
-     - 152 s
+     - about 130 s a sample
      - 6.7
-     - ``signoff sim ... offset --corner ss_1v08_0c``, own options
-       (abstol 1e-11, vntol 1e-5, tmax 1 ns)
+     -
+   * - 17 kit flip-flops and inverters, 8 us (numerics proxy)
+     - all three
+     - 36 s with ngspice's defaults, 75 s with the fixture's options
+     -
+     -
 
-The plan's aim was 10 core-minutes for a startup run and 6 to 12 for a
-regulation run. The whole-circuit runs are 4 to 6 times slower than that, so
-their lengths were cut (``doc/failures/numerics.rst``). The run time of the
-whole sign-off is what ``.ci/run`` prints last.
+A start-up that settles by 30 us therefore costs about 50 minutes of one
+core, and the locked rows at their corners, loads and samples need about 360
+simulated microseconds of the whole circuit, about 600 core-minutes. The
+whole-circuit decks stop with "timestep too small" long before that
+(``doc/failures/numerics.rst``), so the time that CI spends on them is what
+``.ci/run`` prints last.

@@ -127,6 +127,91 @@ in that run is listed below the table.
        5.9/8.6% at fast (stage 1/stage 2), within the 15% bound. V+ open
        loop at slow (DR-1) includes it.
 
+Review of the first cut
+-----------------------
+
+The first cut's netlists and benches were read again, and its whole-circuit
+runs repeated and varied. Nine findings followed, all serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - Every whole-circuit transient stops with "timestep too small" at some
+       corner, with every option set tried.
+     - Cause found: unlimited Newton iterates in the kit's PSP 103.6 reach
+       tens of volts, its gate current overflows to NaN, and ngspice neither
+       rejects the NaN nor restarts the OSDI devices from the last solution
+       (``doc/failures/numerics.rst``). The logic clock is held while EN is
+       low, which removed every stop before EN, and buffered. The fixture
+       uses the option set with the best record (gear, reltol 1e-4, chgtol
+       1e-15). No remedy is found.
+     - Every whole-circuit run in CI; the tables of variants and proxies in
+       ``doc/failures/numerics.rst``.
+   * - RV-2
+     - Regulation, step and hold ran calsar in Icarus, whose shim cannot
+       step back in time, through ideal bridges.
+     - calsar as its kit cells in every whole-circuit deck, with estimated
+       wire loads (1 fF a net plus 1 fF a pin). The offset deck keeps the
+       RTL and checks its code trace.
+     - The decks' includes; rows startup_search, regulation_search,
+       step_search, hold_search and offset_search.
+   * - RV-3
+     - The load ran from t = 0 while the pump waited for CAL_DONE, and the
+       window opened on the recovery.
+     - The regulation and hold load switches on with CAL_DONE. The window
+       opens 3 us after CAL_DONE, and a window whose halves (split at a
+       pump event) differ by more than 5 mV in mean V+ gives no figure.
+     - Rows vplus_mean, ripple_pp, vplus_mismatch; ``meas/regulation.py``
+       and its tests.
+   * - RV-4
+     - No-load runs ended before a whole skip period, and the supply started
+       at 0 V under ``.ic`` running levels.
+     - Supply up from t = 0 with consistent states, V+ started at 2.99 V,
+       the run continues until the pump events that the window needs.
+     - Rows iq_noload, vplus_mean and ripple_pp at no load.
+   * - RV-5
+     - The start-up deck could not report a start-up that ended after 40 us.
+     - The run goes on in 5 us steps until the cycle average has held within
+       2% for 10 us, up to 110 us, and the start-up time is the end of the
+       last clock period outside 2% of the final level.
+     - Rows function, function_tt, startup_us, stress_ratio_startup.
+   * - RV-6
+     - The fine staircase covered -2.9 to +3.5 mV effective.
+     - Fine staircase symmetric over +-3.5 mV in 0.25 mV steps. Where it
+       misses, the coarse bracket decides.
+     - Row offset_cal.
+   * - RV-7
+     - The comparator deck drove TAP from ideal resistors through an ideal
+       precharge switch.
+     - The divider cell from a V+ source through 10 ohm and 1 nF. The code
+       000000 and 111111 blocks track in 1 mV steps, because TAP drifts
+       about 0.3 mV a cycle after their large steps at fast and hot. The deck
+       uses the whole-circuit options.
+     - Rows comparator_lsb, comparator_range_low and _high,
+       comparator_decision.
+   * - RV-8
+     - The efficiency window ignored the energy that VMID and V+ give up.
+     - Window between pump events where V+ and VMID are back within 1 mV,
+       else where V+ is, with the change of stored energy in both rails
+       added to the efficiency and the no-load current.
+     - Rows efficiency and iq_noload; ``meas/regulation.py`` and its tests.
+       The energy balance by block at 50 uA waits for a regulation run at
+       typical that finishes.
+   * - RV-9
+     - Loose steps flipped the logic's latches with no word in the log.
+     - Every whole-circuit deck writes the trim code at each comparator
+       clock, and ``meas/code_trace.py`` counts every step that the search
+       cannot take: a code other than keep or clear and set the next bit, a
+       hold other than two decisions (bits 5 to 2) or four (bits 1 and 0), a
+       change after CAL_DONE. CKL is buffered for its 17 flip-flops.
+     - Own rows on the count, 0 at every corner.
+
 State in CI run 4fbe635 (schematic)
 -----------------------------------
 

@@ -48,7 +48,16 @@ def net_names(module, ports):
     return names
 
 
-def write_spice(netlist, top, pins, supply, ground, include=None):
+def wire_loads(nets, ground, base_ff, pin_ff):
+    """Estimated wire capacitance of each net, from the count of cell pins on it."""
+    lines = []
+    for name in sorted(nets):
+        farads = base_ff + pin_ff * nets[name]
+        lines.append(f"Cwire_{name} {name} {ground} {farads:g}f")
+    return lines
+
+
+def write_spice(netlist, top, pins, supply, ground, include=None, wire=None):
     module = netlist["modules"][top]
     ports = port_names(module)
     names = net_names(module, ports)
@@ -72,6 +81,7 @@ def write_spice(netlist, top, pins, supply, ground, include=None):
     if include:
         # the kit's cells, so that a deck needs only this file
         lines.insert(1, f".include {include}")
+    pin_count = {}
     for instance, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in pins:
@@ -83,7 +93,10 @@ def write_spice(netlist, top, pins, supply, ground, include=None):
             elif pin == "VSS":
                 nodes.append(ground)
             elif pin in cell["connections"]:
-                nodes.append(net(cell["connections"][pin][0]))
+                node = net(cell["connections"][pin][0])
+                nodes.append(node)
+                if node not in (supply, ground):
+                    pin_count[node] = pin_count.get(node, 0) + 1
             else:
                 raise ValueError(f"{instance}: pin {pin} of {kind} is unconnected")
         label = re.sub(r"[^A-Za-z0-9_]", "_", instance.lstrip("\\$"))
@@ -93,6 +106,9 @@ def write_spice(netlist, top, pins, supply, ground, include=None):
     for name, bit, direction in ports:
         if direction == "output" and names.get(bit) != name:
             raise ValueError(f"output {name} shares its net with {names.get(bit)}")
+    if wire:
+        lines.append("* estimated wire loads")
+        lines.extend(wire_loads(pin_count, ground, *wire))
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -106,13 +122,16 @@ def main():
     parser.add_argument("--supply", default="VDD")
     parser.add_argument("--ground", default="VSS")
     parser.add_argument("--include", help="a file that the netlist .includes, the kit's cells")
+    parser.add_argument("--wire", nargs=2, type=float, metavar=("BASE_FF", "PIN_FF"),
+                        help="add a wire load to every net: BASE_FF plus PIN_FF for each cell pin on it")
     args = parser.parse_args()
 
     print(f"spice_netlist: reading {args.json}")
     netlist = json.loads(Path(args.json).read_text())
     pins = cell_pins(Path(args.cells).read_text())
     try:
-        text = write_spice(netlist, args.top, pins, args.supply, args.ground, args.include)
+        text = write_spice(netlist, args.top, pins, args.supply, args.ground, args.include,
+                           args.wire)
     except (KeyError, ValueError) as error:
         print(f"spice_netlist: {error}", file=sys.stderr)
         return 1

@@ -30,6 +30,23 @@ def test_buses_are_written_msb_first():
     assert text.splitlines()[1].endswith("q1 q0")
 
 
+def test_wire_loads_count_the_pins_of_each_net():
+    text = spice_netlist.write_spice(netlist(), "toy", pins(), "VDD", "VSS", wire=(1, 2))
+    lines = text.splitlines()
+    # a drives two cells, q0 and q1 are each one cell output
+    assert "Cwire_a a VSS 5f" in lines
+    assert "Cwire_q0 q0 VSS 3f" in lines
+    assert "Cwire_q1 q1 VSS 3f" in lines
+    # the supplies get none, and the loads sit inside the subcircuit
+    assert not any(line.startswith("Cwire_VDD") for line in lines)
+    assert lines.index("Cwire_a a VSS 5f") < lines.index(".ends toy")
+
+
+def test_no_wire_loads_unless_asked():
+    text = spice_netlist.write_spice(netlist(), "toy", pins(), "VDD", "VSS")
+    assert "Cwire" not in text
+
+
 def test_unknown_cell_fails():
     data = netlist()
     data["modules"]["toy"]["cells"]["$abc$1"]["type"] = "sg13g2_mystery_1"

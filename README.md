@@ -97,7 +97,7 @@ that failed is listed in `signoff/pending`.
 | `.ci/run` | Installs what it uses, builds from source, runs `make test`, prints `signoff/pending` and the run time. |
 
 The tools on PATH must include ngspice, Yosys (with read_slang), Icarus
-Verilog and Python 3 with pytest. The kit is found through `PDK_ROOT`.
+Verilog and Python 3 with pytest and NumPy. The kit is found through `PDK_ROOT`.
 
 ## Repository layout
 
@@ -107,7 +107,7 @@ Verilog and Python 3 with pytest. The kit is found through `PDK_ROOT`.
 | `rtl/` | The calibration logic. |
 | `benches/` | ngspice testbenches and their shared fixture. |
 | `flow/` | Synthesis script and the gate-netlist writer. |
-| `meas/` | Measurement scripts used by the benches. |
+| `meas/` | Measurement scripts that the benches run after ngspice: device stress, the trim code trace, and the regulation window. |
 | `tests/` | pytest unit tests, with their cases in `tests/cases/`. |
 | `signoff/` | The sign-off configuration, the locked limits and the open items. |
 | `doc/` | Results, design review, design failure notes and bench times. |
