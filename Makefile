@@ -7,9 +7,13 @@ BLOCKS := cells/kawa_boost.spice cells/doubler_core.spice cells/lsdrv.spice \
           cells/clkgen.spice cells/divider.spice cells/comparator.spice
 TOP_NETS := vdd 0 clk vref en vplus cal_done
 
-.PHONY: all run test pytest clean
+.PHONY: all run test pytest kit_rules clean
 
-all: build/calsar.spice build/calsar.vvp build/stress/pump.ctl
+all: build/calsar.spice build/calsar.vvp build/stress/pump.ctl build/layout/comparator.gds \
+     build/comparator_estimated.spice
+
+include mk/layout.mk
+include mk/crossings.mk
 
 # calibration logic, mapped to kit cells
 # Until the logic is placed, every net carries 1 fF plus 1 fF for each cell
@@ -21,6 +25,11 @@ build/calsar.json: rtl/calsar.sv flow/synth.tcl
 build/calsar.spice: build/calsar.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar --include $(STDCELLS) \
 	    --wire 1 1
+
+# comparator schematic with its wire estimates, for the models configuration
+build/comparator_estimated.spice: cells/comparator.spice cells/comparator_wires.spice
+	@mkdir -p build
+	sed -e '/^\.ends comparator/e cat cells/comparator_wires.spice' $< > $@
 
 # calibration logic for the offset bench's co-simulation
 build/calsar.vvp: rtl/calsar.sv
@@ -43,10 +52,16 @@ test: all
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config -j 8 || status=1; \
+	    signoff run $$config -j $$(nproc) || status=1; \
 	done; \
+	echo "== kit rules on the drawn comparator"; \
+	$(MAKE) --no-print-directory kit_rules || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
+
+# LU.b and wide-metal spacing on the drawn comparator
+kit_rules: build/layout/comparator.gds
+	$(PYTHON) flow/kit_rules.py $< comparator --strict
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,11 @@
 clkgen block testbench
 .include cells/clkgen.spice
 
+* The whole-circuit options. With the default trapezoidal steps a latch node
+* collapses for one time point at fast and the runs stop at slow
+* (doc/failures/numerics.rst).
+.options method=gear reltol=1e-4 chgtol=1e-15
+
 * supplies and inputs
 vsup vdd_src 0 pwl(0 0 10u {vdd})
 rsup vdd_src vdd 1

@@ -13,6 +13,10 @@ level shifters and drivers testbench
 .include cells/lsdrv.spice
 .include cells/doubler_core.spice
 
+* The whole-circuit options. With the default trapezoidal steps the run at
+* slow MOS and fast passives stops at a VMID step (doc/failures/numerics.rst).
+.options method=gear reltol=1e-4 chgtol=1e-15
+
 * supplies
 vsupply vsup 0 pwl(0 0 100n {vdd})
 rsupply vsup vdd 1

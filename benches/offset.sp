@@ -3,14 +3,13 @@ kawa-boost comparator offset and calibration testbench
 .include cells/clkgen.spice
 .include cells/divider.spice
 
-* One transient in three parts:
-* 1. code 100000 held by the bench, staircase of 2 mV steps over +-15 mV
-*    (offset before)
-* 2. calibration by the logic, then a staircase of 2 mV steps over +-7 mV
-* 3. the code held by the logic, staircase of 0.25 mV steps over +-3.5 mV
+* One transient in three parts, each trip point found by bisection:
+* 1. code 100000 held by the bench, trip searched over +-16 mV (offset before)
+* 2. calibration by the logic
+* 3. the code held by the logic, trip searched over +-8 mV (offset after)
 * The logic runs as its RTL in Icarus here. The whole-circuit benches run it
 * as kit cells.
-.param t_precal=1u t_cal=5u t_coarse=10u t_fine=12u t_stop=19.5u
+.param t_precal=1u t_cal=3u t_limit=30u
 .param t_en={t_cal + 60n}
 .csparam half={vdd / 2}
 
@@ -19,14 +18,8 @@ kawa-boost comparator offset and calibration testbench
 .option method=gear reltol=1e-4 chgtol=1e-15 abstol=1e-11 vntol=1e-5
 .csparam t_precal={t_precal}
 .csparam t_cal={t_cal}
-.csparam t_coarse={t_coarse}
-.csparam t_fine={t_fine}
-.csparam t_stop={t_stop}
+.csparam t_limit={t_limit}
 .csparam period={1 / fclk}
-
-* staircase from t0, one step each period, each edge 5 ns long
-.func stairs(t0, first, step) {first + step * (floor(max(0, time - t0) * fclk)
-+ + min(1, 50 * (max(0, time - t0) * fclk - floor(max(0, time - t0) * fclk))))}
 
 * supply, clock, power-good and reference
 vsup vdd 0 {vdd}
@@ -39,10 +32,14 @@ rrst rst_src rst_n 1k
 vref_src vref_src 0 {vref}
 rref vref_src vref 10k
 
-* staircase on V+, a fifth of it at TAP through the divider
-* Each step starts on a CLK falling edge, half a period before its decision.
-bplus vplus_src 0 v = 5 * ({vref} + (time < {t_cal} ? stairs({t_precal}, -15m, 2m)
-+ : (time < {t_fine} ? stairs({t_coarse}, -7m, 2m) : stairs({t_fine}, -3.5m, 0.25m))))
+* input step on V+, a fifth of it at TAP through the divider
+* The control script sets each step on a CLK falling edge, half a period
+* before its decision, as a 5 ns ramp from the last value to the next.
+vstep_from step_from 0 0
+vstep_to step_to 0 0
+vstep_at step_at 0 1
+bstep step 0 v = v(step_from) + (v(step_to) - v(step_from)) * min(1, max(0, (time - v(step_at)) / 5n))
+bplus vplus_src 0 v = 5 * ({vref} + v(step))
 rplus vplus_src vplus 10
 cplus vplus 0 1n
 xdiv vplus 0 tap divider
@@ -81,64 +78,124 @@ rt0 t0_src t0 1k
 rcal cal_src cal 1k
 rdone done_src cal_done 1k
 
-.save v(tap) v(vref) v(dec) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ckc) v(rst_n)
+.save v(tap) v(vref) v(dec) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ckc) v(rst_n) v(step)
 
 .control
-tran 1n $&t_stop 0 1n
+* Each bisection step sets the input on a CLK falling edge, reads the
+* decision just before the next falling edge, and keeps the half that holds
+* the trip point. DEC is high (pump) while the input lies below the trip.
+* The trip is the mean of TAP - VREF at the two samples that bracket it.
+let trips = vector(2)
+let found = vector(2)
+let part = 0
+let step_now = 0
+let t_edge = t_precal
+let checkpoint = t_edge - 2n
+stop when time > $&checkpoint
+tran 1n $&t_limit 0 1n
+while part lt 2
+  if part eq 0
+    let low = -16m
+    let high = 16m
+    let steps = 7
+  else
+    let low = -8m
+    let high = 8m
+    let steps = 7
+  end
+  let low_at = -1
+  let high_at = -1
+  let count = 0
+  while count le steps
+    let t_now = time[length(time) - 1]
+    if t_now lt checkpoint - 1n
+      echo "offset: transient stopped at $&t_now s, no figures"
+      quit 1
+    end
 
-* check that calibration ended before the coarse staircase
-let done_at = -1
-meas tran done_at when v(cal_done)=$&half rise=1
-if (done_at lt t_cal) or (done_at gt t_coarse)
-  echo "offset: calibration did not end in time, no figures"
-  quit 1
+    * read the decision of the last step
+    if count gt 0
+      let read_at = t_edge - 3n
+      meas tran decided find v(dec) at=$&read_at
+      let sampled_at = t_edge - period + 0.5 * period - 5n
+      if decided gt half
+        let low = middle
+        let low_at = sampled_at
+      else
+        let high = middle
+        let high_at = sampled_at
+      end
+    end
+
+    * set the next step
+    if count lt steps
+      let middle = (low + high) / 2
+      alter vstep_from dc = $&step_now
+      alter vstep_to dc = $&middle
+      alter vstep_at dc = $&t_edge
+      let step_now = middle
+      let t_edge = t_edge + period
+      let checkpoint = t_edge - 2n
+      delete all
+      stop when time > $&checkpoint
+      resume
+    end
+    let count = count + 1
+  end
+
+  * trip point from the two bracketing samples
+  let found[part] = (low_at gt 0) * (high_at gt 0)
+  if found[part]
+    meas tran tap_low find v(tap) at=$&low_at
+    meas tran ref_low find v(vref) at=$&low_at
+    meas tran tap_high find v(tap) at=$&high_at
+    meas tran ref_high find v(vref) at=$&high_at
+    let trips[part] = 1e3 * ((tap_low - ref_low) + (tap_high - ref_high)) / 2
+  end
+
+  * wait for calibration, then settle two cycles with CAL low
+  if part eq 0
+    let t_edge = t_cal + 2u
+    let done_at = -1
+    while done_at lt 0
+      let checkpoint = t_edge - 2n
+      delete all
+      stop when time > $&checkpoint
+      resume
+      let t_now = time[length(time) - 1]
+      if t_now lt checkpoint - 1n
+        echo "offset: transient stopped at $&t_now s, no figures"
+        quit 1
+      end
+      if v(cal_done)[length(time) - 1] gt half
+        meas tran done_at when v(cal_done)=$&half rise=1
+      else
+        if t_edge gt t_cal + 11u
+          echo "offset: calibration did not end in time, no figures"
+          quit 1
+        end
+      end
+      let t_edge = t_edge + period
+    end
+    let t_edge = t_edge + 2 * period
+    let checkpoint = t_edge - 2n
+    delete all
+    stop when time > $&checkpoint
+    resume
+  end
+  let part = part + 1
 end
 
 * code held by the logic
 let code = 0
 let bit = 5
+let t_code = t_edge - 10n
 foreach node t5 t4 t3 t2 t1 t0
-  meas tran level find v($node) at=$&t_fine
+  meas tran level find v($node) at=$&t_code
   let code = code + (level gt half) * 2 ^ bit
   let bit = bit - 1
 end
 echo "trim_code = $&code"
-
-* trip point of each staircase
-* The trip lies between the last step that still decides pump and the
-* first that does not. A staircase whose first decision is no pump, or
-* whose decisions never change, has its trip outside its range.
-let starts = vector(3)
-let ends = vector(3)
-let starts[0] = t_precal
-let ends[0] = t_cal
-let starts[1] = t_coarse
-let ends[1] = t_fine
-let starts[2] = t_fine
-let ends[2] = t_stop
-let trips = vector(3)
-let found = vector(3)
-let part = 0
-while part lt 3
-  let t_start = starts[part]
-  let t_end = ends[part]
-  let t_fall = -1
-  meas tran t_fall when v(dec)=$&half fall=1 from=$&t_start to=$&t_end
-  let index = floor((t_fall - t_start) / period)
-  let first_at = t_start + 0.5 * period + 60n
-  meas tran dec_first find v(dec) at=$&first_at
-  let found[part] = (t_fall gt 0) * (index ge 1) * (dec_first gt half)
-  if found[part]
-    let above_at = t_start + (index + 0.5) * period - 5n
-    let below_at = above_at - period
-    meas tran tap_above find v(tap) at=$&above_at
-    meas tran tap_below find v(tap) at=$&below_at
-    meas tran ref_above find v(vref) at=$&above_at
-    meas tran ref_below find v(vref) at=$&below_at
-    let trips[part] = 1e3 * ((tap_above - ref_above) + (tap_below - ref_below)) / 2
-  end
-  let part = part + 1
-end
 
 * offset before calibration
 if found[0]
@@ -148,25 +205,16 @@ else
   echo "offset_precal_out_of_range = 1"
 end
 
-* offset after calibration, fine where it lies within +-3.5 mV
-* Where the fine staircase misses, the coarse bracket decides, and only a
-* bracket wholly within 3 mV counts as calibrated.
+* offset after calibration
 let cal_ok = 0
 let cal_ok_stretch = 0
-if found[2]
-  let offset_cal_mv = trips[2]
+if found[1]
+  let offset_cal_mv = trips[1]
   let cal_ok = abs(offset_cal_mv) le 3
   let cal_ok_stretch = abs(offset_cal_mv) le 1.5
   echo "offset_cal_mv = $&offset_cal_mv"
 else
-  if found[1]
-    let offset_cal_mv = trips[1]
-    let cal_ok = (abs(offset_cal_mv) + 1) le 3
-    let cal_ok_stretch = (abs(offset_cal_mv) + 1) le 1.5
-    echo "offset_cal_mv = $&offset_cal_mv"
-  else
-    echo "offset_cal_out_of_range = 1"
-  end
+  echo "offset_cal_out_of_range = 1"
 end
 echo "cal_ok = $&cal_ok"
 echo "cal_ok_stretch = $&cal_ok_stretch"

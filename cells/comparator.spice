@@ -51,7 +51,11 @@ xminus_inp_p minus VDD INP VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * reference decoupling, bottom plate on VSS
 * 2 pF, the sampling charge settles through 10 kohm in reset
-xdecouple INN VSS cap_cmim w=36u l=36u
+* Four 18 um units, because the kit's MIM is at most 30 um on a side.
+xdecouple0 INN VSS cap_cmim w=18u l=18u
+xdecouple1 INN VSS cap_cmim w=18u l=18u
+xdecouple2 INN VSS cap_cmim w=18u l=18u
+xdecouple3 INN VSS cap_cmim w=18u l=18u
 
 * StrongARM
 * sets the LSB against the trim fingers, 2.0 mV offset sigma
@@ -141,25 +145,6 @@ xconnect0_plus drain_plus clear0 group_plus0 VSS sg13_lv_nmos w=0.2u l=0.13u
 * search ends within half an LSB of zero offset.
 xconnect_fixed drain_minus cal_low group_fixed VSS sg13_lv_nmos w=0.2u l=0.13u
 xconnect_dummy drain_plus VSS group_dummy VSS sg13_lv_nmos w=0.2u l=0.13u
-
-* wire estimates
-cwire_inp INP VSS 5f
-cwire_inn INN VSS 5f
-cwire_ckc CKC VSS 5f
-cwire_cal CAL VSS 3f
-cwire_dec DEC VSS 3f
-cwire_t5 T5 VSS 3f
-cwire_t4 T4 VSS 3f
-cwire_t3 T3 VSS 3f
-cwire_t2 T2 VSS 3f
-cwire_t1 T1 VSS 3f
-cwire_t0 T0 VSS 3f
-cwire_clock clock VSS 5f
-cwire_plus plus VSS 5f
-cwire_minus minus VSS 5f
-cwire_drain_plus drain_plus VSS 5f
-cwire_drain_minus drain_minus VSS 5f
-cwire_tail tail VSS 5f
 
 * trim finger pair, one finger on each side
 .subckt trim_1 drain_plus drain_minus plus minus tail VSS

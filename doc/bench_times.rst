@@ -30,10 +30,17 @@ eight cores, as they do in CI.
      - 350 s for 3 us
      - 117
      - 1,000 accepted, 420 rejected; 88% of the time in device evaluation
-   * - offset, 19.5 us (comparator, clock generator and divider, logic as RTL)
+   * - offset, 9.75 us by bisection (comparator, clock generator and
+       divider, logic as RTL), one sample without mismatch, two runs
+       sharing the cores
      - ss_1v08_0c
-     - about 130 s a sample
-     - 6.7
+     - 121 s
+     - 12.4
+     -
+   * - offset, 19.5 us of staircases as before, same conditions
+     - ss_1v08_0c
+     - 201 s
+     - 10.3
      -
    * - 17 kit flip-flops and inverters, 8 us (numerics proxy)
      - all three

@@ -183,9 +183,14 @@ runs repeated and varied. Nine findings followed, all serious.
      - Rows function, function_tt, startup_us, stress_ratio_startup.
    * - RV-6
      - The fine staircase covered -2.9 to +3.5 mV effective.
-     - Fine staircase symmetric over +-3.5 mV in 0.25 mV steps. Where it
-       misses, the coarse bracket decides.
-     - Row offset_cal.
+     - Each trip point is found by bisection, over +-16 mV before
+       calibration and +-8 mV after, seven steps each (0.125 mV bracket
+       after calibration). Each step is set on a CLK falling edge and its
+       decision read just before the next. The trip is the mean of TAP -
+       VREF at the two bracketing samples, and a trip outside the range
+       counts as not calibrated. The run is half as long as the staircases
+       it replaced.
+     - Rows offset_cal and offset_precal.
    * - RV-7
      - The comparator deck drove TAP from ideal resistors through an ideal
        precharge switch.

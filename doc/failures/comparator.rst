@@ -112,3 +112,134 @@ read -486 mV and the LSB read -7.28 mV. At slow and typical the same search
 closed to 0.29 and 0.27 mV. An earlier run of the block bench gave an LSB of
 0.91 mV at fast. Cause: not found yet. Fix: none yet. Row comparator_lsb
 stands in ``signoff/pending``.
+
+Offset and trim range from unequal wiring
+-----------------------------------------
+
+The figures in this and the next note come from the extracted layout
+(``layout/comparator.tcl``), on the same testbench at typical. The first
+drawn version packed every net onto shared tracks in whatever order fitted.
+It gave an offset of 43 mV, and the trip point at code 000000 came out at
++16 mV instead of below zero, so no code could cancel the offset. drain_minus
+coupled 12.4 fF to the tail against 4.2 fF for drain_plus, minus coupled
+12.6 fF to group_minus4, and group_plus4 carried 77 fF against 88 fF on
+group_minus4. With the two sides of each pair on neighbouring tracks but no
+shields, the offset was 11.8 mV and the trim range was skewed (-24.9 mV at
+000000, +51.7 mV at 111111), because the group nodes still coupled unequally
+to their neighbours.
+
+Each net of the StrongARM and of the trim arrays now runs beside its mate on
+tracks and trunks of equal length, between VSS shields, and the StrongARM
+devices and the input switches are mirrored in their rows. Each net's
+capacitance is then within 1.6 % of its mate's, and the extracted offset is
+4.7 mV with a trim range of -18.2 to +17.6 mV.
+
+Slow decisions after extraction
+-------------------------------
+
+On the extracted layout the decision time for about 0.45 mV is 58 ns at
+typical, 73 ns at ss_1v08_0c and 60 ns at ff_1v32_70c, against 14.6 ns in the
+schematic and the 40 ns budget at slow. The drain nodes now carry 123 fF of
+wiring, half of it to VSS (the shields and the substrate) and a quarter to
+the group nodes beside them in the switch rows. At ss_1v08_0c the trim range
+also shrank to -15.0 to +14.0 mV, so it no longer reaches the 16 mV budget on
+either side. Cause: the extra capacitance on drain_plus, drain_minus,
+out_plus and out_minus, with the tail current unchanged. Fix: none yet. A
+floorplan with the StrongARM next to the pair row, or a stronger tail, is the
+next step.
+
+Trim range at slow without the wire estimates
+---------------------------------------------
+
+Once the wire estimates were taken out of the block for its layout, the
+comparator bench at ss_1v08_0c gave trip points of -13.6 mV and 13.9 mV at
+codes 000000 and 111111, with an LSB of 0.437 mV. Rows comparator_range_low
+and comparator_range_high need 16 mV on each side. The slow crossing with
+fast passives (ss_1v08_0c_rbcs_cwcs, ``doc/crossings.rst``) gave -13.7 mV and
+14.1 mV. With the estimates the same bench had given -17.9 mV, 18.4 mV and
+0.576 mV at ss_1v08_0c.
+
+The LSB follows the capacitance on drain_plus and drain_minus, which sets
+how long the pair integrates before the latch takes over. These runs added a
+capacitor from each drain to VSS in a copy of the cell without estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added on each drain
+     - ss_1v08_0c
+     - ss_1v08_0c_rbcs_cwcs
+     - ff_1v08_70c
+     - ff_1v32_70c
+   * - none
+     - -13.6 / 13.9 mV, LSB 0.437 mV
+     - -13.7 / 14.1 mV, LSB 0.442 mV
+     - LSB 0.765 mV
+     - not run
+   * - 2.5 fF
+     - -17.0 / 17.5 mV, LSB 0.547 mV
+     - -17.1 / 17.8 mV, LSB 0.554 mV
+     - LSB 0.922 mV
+     - -25.0 / 26.5 mV, LSB 0.818 mV
+   * - 5 fF
+     - -20.2 / 20.6 mV, LSB 0.647 mV
+     - not run
+     - **LSB 1.064 mV**
+     - not run
+
+The LSB spreads by about 1.7 times from slow to ff_1v08_70c, so the range at
+slow and the LSB row at fast leave a narrow window. 5 fF on each drain
+restores the range but puts the LSB at ff_1v08_70c above 1 mV. 2.5 fF on
+each drain meets both rows at every corner above, with the decision time at
+most 19.6 ns.
+
+Cause: the schematic without estimates has too little capacitance on the
+drain nodes. Fix: the models configuration and ``flow/crossings.toml`` now
+simulate the comparator with the estimates of ``cells/comparator_wires.spice``
+(5 fF on each drain, and on the gates, clock and tail). They give -17.9 mV
+and 18.4 mV at ss_1v08_0c, and an LSB of 0.987 mV at ff_1v08_70c, only 13 uV
+inside the row. In the schematic, 2.5 fF on each drain alone is enough.
+The drawn block carries far more on its drains (previous note) and trades
+range against decision time in its own way, so check the extracted netlist
+at ss_1v08_0c and at ff_1v08_70c whenever the drains change.
+
+Code-dependent drain load from the trim groups
+----------------------------------------------
+
+In the drawn comparator each group node (group_plus5 and so on) runs from
+its units in the four trim rows to its drain switch in one of the two switch
+rows. Its wiring is 32 to 137 fF, 485 fF for the six groups of one side, and
+every switch that is on adds its group's wiring to its drain node. At code
+100000 drain_minus carries 183 fF of group wiring and drain_plus 350 fF. This
+is the larger part of the drain load behind the slow decision above, and its
+difference between the sides, which depends on the code, gives most of the
+extracted offset (4.73 mV at typical against 1.08 mV in the schematic).
+
+Three layouts were tried on the extracted netlist, each DRC and LVS clean,
+and none was adopted, because each misses a row that the drawn cell meets
+now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result after extraction
+   * - Drain and output tracks spaced from their shields, outputs spaced
+       from each other, circuit unchanged
+     - 63 ns at ss_1v08_0c and 55 ns at ff_1v32_70c, offset 2.70 mV at ss,
+       range at ss shrank to -13.9 / +13.5 mV
+   * - One 0.2 um drain switch beside every trim finger (no group nodes),
+       tail 1.5 um long instead of 3 um
+     - ss: offset 0.28 mV, range -20.5 / +20.2 mV, LSB 0.646 mV, 34.4 ns;
+       ff: LSB 1.125 mV, over the 1 mV row
+   * - The same with a 16 um pair
+     - ss: offset 0.21 mV, range -17.8 / +17.5 mV, 34.5 ns; ff: LSB
+       1.002 mV, over the 1 mV row
+
+The extracted LSB at fast is 1.75 to 1.8 times the one at slow, and 13 to 31%
+above the schematic one, while the range row at slow and the LSB row at fast
+leave a ratio of about 1.97. Fix: none yet. The per-finger drain switches
+remove the code-dependent load and the offset. What remains is to find why
+the extracted LSB runs above the schematic one (the gate nodes carry 216 fF
+each, 92 fF of it between plus and minus) and to narrow the spread of the LSB
+over the corners.

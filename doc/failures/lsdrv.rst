@@ -89,3 +89,9 @@ so 90% of VMID on 25 pF within 250 ns would need an assist PMOS of about
 efficiency budget allows. This affects only start-up, where stage 1 should
 lift VMID past 0.9 V within its first events. The startup bench at slow will
 show whether stage 2 then follows.
+
+The crossings (``doc/crossings.rst``) show the same at ff_1v08_70c, fast MOS
+at 1.08 V and 70 C, where works_low_vmid is 0 as well. At 1.32 V with fast
+MOS the outputs swing. The lowest supply therefore decides this case more
+than the process does, and the start-up argument above must hold at both
+MOS extremes at 1.08 V.

@@ -82,6 +82,23 @@ ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x.
 | comparator_range_high (own) | at least 16 mV | 18.3 mV | ss | schematic | met |
 | comparator_decision (own) | at most 40 ns | 17.5 ns | ss | schematic | met |
 
+## Stability and start-up
+
+The design has no linear feedback amplifier. The only loop is the skip
+regulation: once per CLK period the comparator decides whether the next
+half-cycle pumps, and each event adds a bounded charge to V+. It has no gain
+or pole to compensate, and its limit cycle is measured as the mean and ripple
+rows of the regulation bench.
+
+Four blocks hold a state that must start:
+
+| Block | How it starts | Shown by |
+|---|---|---|
+| Doubler core | Each switch is gated from the opposite branch, so it needs its top plates above VDD. The Schottky precharge diodes hold VMID and V+ a diode drop below VDD, and the stage-1 clamps carry the first edges. | Row core_startup: V+ inside the regulation band after 32 us of pumping from the precharged state at 51 uA, every corner, with the lsdrv block driving. |
+| Level shifters in lsdrv | Cross-coupled, so any power-up state is overwritten by the first P3 or P4 edge. | Row core_startup, in which the lsdrv block drives the core from the supply ramp on. |
+| StrongARM and SR latch | Reset on every CKC low phase. The SR latch takes the first decision. | Comparator bench. |
+| calsar | Asynchronous reset while EN is low, released through two flip-flops. | Row logic_reset in Icarus, and the trim code trace of every whole-circuit run. |
+
 ## Building and testing
 
 The sign-off tool `signoff` is required. It is installed on the project's
@@ -91,13 +108,16 @@ that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its RTL for co-simulation, and writes the stress probes of the pump (`build/stress/`). |
+| `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its RTL for co-simulation, writes the stress probes of the pump (`build/stress/`), draws the comparator (`build/layout/comparator.gds`) and writes the comparator schematic with its wire estimates (`build/comparator_estimated.spice`). |
 | `make run` | Simulates the whole regulator at typical: start-up, then regulation at 50 uA. |
-| `make test` | The test command. Runs `signoff run` on every configuration in `signoff/`, then the unit tests with pytest. |
+| `make test` | The test command. Runs `signoff run` on every configuration in `signoff/`, measures the kit rules LU.b and wide-metal spacing on the drawn comparator (`make kit_rules`), then runs the unit tests with pytest. |
+| `make crossings` | Runs the block benches at the crossings of the ranges (`flow/crossings.toml`, outside CI, about 10 minutes). Results in `doc/crossings.rst`. |
+| `make layout-image` | Writes the layout picture `doc/comparator_layout.png`. |
 | `.ci/run` | Installs what it uses, builds from source, runs `make test`, prints `signoff/pending` and the run time. |
 
 The tools on PATH must include ngspice, Yosys (with read_slang), Icarus
-Verilog and Python 3 with pytest and NumPy. The kit is found through `PDK_ROOT`.
+Verilog, Magic, Netgen, KLayout and Python 3 with pytest, NumPy and the
+klayout module. The kit is found through `PDK_ROOT`.
 
 ## Repository layout
 
@@ -106,8 +126,9 @@ Verilog and Python 3 with pytest and NumPy. The kit is found through `PDK_ROOT`.
 | `cells/` | One hand-written subcircuit a file, and the top. |
 | `rtl/` | The calibration logic. |
 | `benches/` | ngspice testbenches and their shared fixture. |
-| `flow/` | Synthesis script and the gate-netlist writer. |
+| `layout/` | The Magic Tcl script that draws the comparator, and the script of its picture. |
+| `flow/` | Synthesis script, the gate-netlist writer, the kit-rule measurement and the crossings configuration. |
 | `meas/` | Measurement scripts that the benches run after ngspice: device stress, the trim code trace, and the regulation window. |
 | `tests/` | pytest unit tests, with their cases in `tests/cases/`. |
-| `signoff/` | The sign-off configuration, the locked limits and the open items. |
-| `doc/` | Results, design review, design failure notes and bench times. |
+| `signoff/` | The sign-off configurations (the regulator, and the drawn comparator alone), the locked limits and the open items. |
+| `doc/` | Results, design review, layout, crossings, comparator noise, kit rules, design failure notes and bench times. |
