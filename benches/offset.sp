@@ -107,6 +107,8 @@ while part lt 2
   let high_at = -1
   let count = 0
   while count le steps
+    * a run stopped at its first point has no time vector
+    let t_now = 0
     let t_now = time[length(time) - 1]
     if t_now lt checkpoint - 1n
       echo "offset: transient stopped at $&t_now s, no figures"
@@ -162,6 +164,8 @@ while part lt 2
       delete all
       stop when time > $&checkpoint
       resume
+      * a run stopped at its first point has no time vector
+      let t_now = 0
       let t_now = time[length(time) - 1]
       if t_now lt checkpoint - 1n
         echo "offset: transient stopped at $&t_now s, no figures"

@@ -27,6 +27,8 @@ let settled = 0
 stop when time > $&checkpoint
 tran 1n $&t_limit 0 10n
 while settled eq 0
+  * a run stopped at its first point has no time vector
+  let t_now = 0
   let t_now = time[length(time) - 1]
   if t_now lt checkpoint - 1n
     echo "startup: transient stopped at $&t_now s, no figures"

@@ -28,6 +28,8 @@ vload load_level 0 pwl(0 0 {step_up} 0 {step_up + 10n} 50u {step_down} 50u {step
 
 .control
 tran 1n $&t_stop 0 10n
+* a run stopped at its first point has no time vector
+let t_now = 0
 let t_now = time[length(time) - 1]
 if t_now lt t_stop - 1n
   echo "step: transient stopped at $&t_now s, no figures"

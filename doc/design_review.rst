@@ -217,24 +217,34 @@ runs repeated and varied. Nine findings followed, all serious.
        change after CAL_DONE. CKL is buffered for its 17 flip-flops.
      - Own rows on the count, 0 at every corner.
 
-State in CI run 4fbe635 (schematic)
------------------------------------
+State in CI run 0f41013
+-----------------------
+
+Figures from the schematic unless a line says extracted.
 
 - DR-1: core_headroom 3.355 V and core_overdrive 0.188 V at slow, met. Rows
-  vplus_mean and vplus_mismatch at slow gave no value (timestep too small),
-  open.
-- DR-2: stress_ratio 1.78 to 1.88 and forward bias 0.25 to 0.27 V where the
-  regulation runs finished (typical 50 uA, fast at every load); the other
-  runs and stress_ratio_startup gave no value, open.
-- DR-3 and DR-9: efficiency 60.6 % at typical and 50 uA, met.
-- DR-4 and R2-1: startup_forward_bias gave no value (the startup runs do not
-  finish), open.
-- DR-5: logic_reset 0 unknown outputs, met. The startup bench calibrated at
-  slow (done at 16.5 us) and stopped at 16.9 us.
-- DR-6: the whole CI run took 32 minutes, with the whole-circuit runs cut
-  (``doc/bench_times.rst``); the startup runs hit their 12-minute limit.
-- DR-7: offset_cal, 25 of 40 samples ran, all within 2.9 mV; 15 stopped with
-  timestep too small, open.
-- DR-8: comparator LSB 0.573 mV at slow and 0.690 mV at typical; at fast the
-  bench's trip search failed, open.
+  vplus_mean and vplus_mismatch at slow gave no value (every slow regulation
+  run and seven of eight hold samples stopped), open.
+- DR-2: stress_ratio 1.83 to 1.87 and forward bias 0.255 to 0.268 V where
+  the regulation runs finished (typical 50 uA, fast at every load); the
+  start-up at fast gave 1.84 and 0.343 V. The other runs stopped, open.
+- DR-3 and DR-9: efficiency 54.8 % at typical and 50 uA, met (stretch 55 %
+  missed).
+- DR-4 and R2-1: startup_forward_bias 0.343 V at fast; typical and slow
+  stopped, open. The core alone starts from the supply ramp at every corner
+  (row core_startup, 2.910, 3.533 and 4.013 V), with at most 0.380 V of
+  forward bias.
+- DR-5: logic_reset 0 unknown outputs, met. Every run that calibrated held
+  code 31 (hold sample 1: 35) with no invalid search step.
+- DR-6: the CI run took 96 minutes. Without the hold sample that
+  looped until its 60-minute limit it would have ended after about 54
+  minutes (``doc/bench_times.rst``).
+- DR-7: offset_cal 40 of 40 samples within 3 mV at slow (worst -1.34 mV),
+  met; offset before calibration sigma 2.58 mV.
+- DR-8: comparator LSB 0.576, 0.695 and 0.891 mV at slow, typical and fast,
+  range -17.9 / +18.4 mV at slow, met. Extracted: LSB 0.461 to 0.704 mV,
+  met, but decision 58 to 73 ns and range -15.0 / +14.0 mV at slow, so the
+  drawn cell is not used in the whole-circuit runs yet (``signoff/pending``).
 - R2-2: core_reverse_charge 2.1, 5.3 and 8.7 % at slow, typical and fast, met.
+- RV-1: not solved. 16 of the 23 whole-circuit runs stopped, two of them at
+  the initial point.

@@ -190,6 +190,10 @@ with the logic clock running while EN was low.
      - 15.38 us
      - 13.38 us
      - see ``doc/bench_times.rst``
+   * - the same, comparator decoupling in four MIM units (CI run 0f41013)
+     - 13.38 us
+     - 12.50 us
+     - finished, settled at 40 us
    * - the same, 1 us ramp, truncation control off, fixed 1 ns step
      - 1.56 us
      - 2.63 us
@@ -197,6 +201,13 @@ with the logic clock running while EN was low.
 
 With the tight set, the regulation deck (supply up from t = 0) stopped at
 2.75 us and the step deck at 1.13 us, both at tt and during calibration.
+After the comparator's decoupling capacitor was split into four units, CI run
+0f41013 gave a different sample of the same process: the regulation runs at
+tt and 50 uA and at ff with every load finished, tt at 0 and 25 uA stopped
+at 13.64 and 6.89 us, and every ss run stopped before 7 us. Of the step runs
+only tt finished, and of the eight hold samples at ss only the first. Two
+runs (step at ff and hold sample 6) stopped at their initial point, in the
+operating point with the pump held at its running levels by ``.ic``.
 Holding the logic clock while EN is low removed every stop before EN, since
 nothing else switches during the ramp. Each stop after EN is one sample of a
 chaotic process: any change of the netlist, even a zero-volt current probe,
@@ -242,6 +253,13 @@ When the transient stopped, the first cut's control blocks still ran on the
 partial waveforms and printed figures. Every whole-circuit deck now checks
 the last time point against its stop time, or each checkpoint, and quits
 with a message and no figure when the run fell short.
+
+A run that stops at its initial point leaves no time vector. In CI run
+0f41013 one hold sample did so, and the regulation deck's checkpoint loop
+then resumed on no data until the bench's 60-minute limit, while the step
+deck at ff printed the stress script's empty worst case. Each deck now sets
+the last time to zero before it reads it, so such a run quits at once with no
+figure (the same sample then ends after 38 s).
 
 Deck variable named after a net
 -------------------------------
