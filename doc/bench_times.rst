@@ -54,3 +54,13 @@ simulated microseconds of the whole circuit, about 600 core-minutes. The
 whole-circuit decks stop with "timestep too small" long before that
 (``doc/failures/numerics.rst``), so the time that CI spends on them is what
 ``.ci/run`` prints last.
+
+In CI run 0f41013 the two configurations took 96 minutes on eight cores.
+The drawn comparator's configuration (DRC, LVS, extraction, the comparator
+bench at three corners and the layout fault) took about 5 minutes. In the
+whole-circuit set, 16 of the 23 runs stopped with "timestep too small", most
+of them early, and the last run that ended normally (the step at typical)
+ended 53 minutes after the start. One hold sample, stopped at its initial
+point, looped until its 60-minute limit and set the total. The whole sign-off
+is therefore still well above the 200 core-minutes it should take, and above
+the 30 minutes that CI aims at, whenever the whole-circuit runs go far.

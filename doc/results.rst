@@ -1,13 +1,16 @@
 Results
 =======
 
-Every figure here comes from the schematic (no block is drawn, the model is
-not built), from ``signoff run signoff/kawa_boost.toml`` in CI run 4fbe635
-(``.ci/run`` on a clean clone, 32 minutes on eight cores). The table of rows is
-in ``README.md``; the rows still open stand in ``signoff/pending``.
+Every figure on this page comes from ``signoff run`` in CI run 0f41013
+(``.ci/run`` on a clean clone, 96 minutes on eight cores), from the
+schematic unless a line says otherwise. The comparator rows of
+``signoff/comparator.toml`` come from its extracted layout. The table of rows
+is in ``README.md``, and the rows still open stand in ``signoff/pending``.
 
-Doubler core (core bench, pump every half-cycle, 51 uA, no regulation)
-------------------------------------------------------------------------
+Doubler core (core bench, no regulation)
+----------------------------------------
+
+Pumping every half-cycle at 51 uA from near-settled states:
 
 ========================  =========  =========  =========
 Figure                    ss         tt         ff
@@ -21,47 +24,110 @@ worst forward bias (V)    0.151      0.144      0.146
 efficiency (%)            62.3       59.4       52.4
 ========================  =========  =========  =========
 
-Comparator (comparator bench)
------------------------------
+Start-up of the core from the supply ramp, the lsdrv block driving, pumping
+every half-cycle from 12.06 us at 51 uA (row core_startup):
 
-========================  =========  =========  ==========================
+========================  =========  =========  =========
 Figure                    ss         tt         ff
-========================  =========  =========  ==========================
-offset at code 100000     0.76 mV    1.08 mV    1.13 mV
-trip at code 000000       -17.8 mV   -21.1 mV   -27.1 mV
-trip at code 111111       18.3 mV    22.3 mV    search failed (-486 mV)
-LSB                       0.573 mV   0.690 mV   not valid (-7.28 mV)
-decision for 0.35 mV      17.5 ns    14.6 ns    15.8 ns
-supply current            0.73 uA    0.92 uA    1.47 uA
-========================  =========  =========  ==========================
+========================  =========  =========  =========
+V+ after 32 us (V)        2.910      3.533      4.013
+VMID after 32 us (V)      1.890      2.158      2.395
+stress ratio              1.31       1.43       1.47
+worst forward bias (V)    0.380      0.372      0.340
+========================  =========  =========  =========
+
+Comparator
+----------
+
+Schematic with its wire estimates (comparator bench):
+
+========================  =========  =========  =========
+Figure                    ss         tt         ff
+========================  =========  =========  =========
+offset at code 100000     0.83 mV    0.96 mV    1.02 mV
+trip at code 000000       -17.9 mV   -21.2 mV   -27.3 mV
+trip at code 111111       18.4 mV    22.5 mV    28.9 mV
+LSB                       0.576 mV   0.695 mV   0.891 mV
+decision time            19.9 ns    14.8 ns    15.8 ns
+supply current            0.72 uA    0.90 uA    1.42 uA
+========================  =========  =========  =========
+
+Drawn and extracted (``signoff/comparator.toml``, SIGNOFF PASS): DRC clean
+in the kit's deck, LVS match, 11,963 um2, trim LSB 0.461, 0.569 and
+0.704 mV at ss, tt and ff. The planted layout fault (the half-LSB finger's
+switch gated by CAL) is caught by LVS. On the extracted netlist the decision
+takes 58 to 73 ns and the range at slow is -15.0 / +14.0 mV
+(``doc/layout.rst``, ``doc/failures/comparator.rst``), so the models
+configuration still simulates the schematic. The kit-rule script measured
+0 LU.b and 0 wide-metal spacing violations on the drawn cell, with every N+
+part within 2.85 um of a substrate tie (``make kit_rules`` in ``make test``).
+
+Input-referred noise at slow, estimated from ``.noise`` (comparator_noise):
+387 uV rms, of which 377 uV is the noise that the input switches leave on the
+gates and 90 uV the integration noise over 12.3 ns. Three times this is 39%
+of the 3 mV calibrated offset budget, and the transient offset figures below
+do not contain it (``doc/comparator_noise.rst``).
+
+Offset and calibration (offset bench, 40 mismatch samples at ss)
+-----------------------------------------------------------------
+
+The comparator, clock generator and divider as transistors, the logic as RTL
+in co-simulation, each trip point found by bisection. Every sample ran to the
+end and calibrated: offset after calibration -1.34 to +0.81 mV (40 of 40
+within 3 mV, and within the 1.5 mV stretch), before calibration a sigma of
+2.58 mV (-3.95 to +5.05 mV). Trim codes 21 to 39, and no invalid search step
+in any sample.
 
 Whole circuit
 -------------
 
-Regulation, calsar as RTL in co-simulation, from near-regulated states, window
-from the first to the last pump event after 12 us:
+Every analog block and calsar as transistors (calsar as its kit cells). A run
+that stops with "timestep too small" gives no figure
+(``doc/failures/numerics.rst``).
 
-====================  ==========  ==========  ==========  ==========
-Run                   V+ mean     ripple      stress      fwd bias
-====================  ==========  ==========  ==========  ==========
-tt, 50 uA             3.036 V     72.9 mV     1.88        0.267 V
-ff, 0 uA              3.013 V     32.6 mV     1.78        0.250 V
-ff, 25 uA             3.018 V     49.9 mV     1.84        0.257 V
-ff, 50 uA             3.020 V     64.1 mV     1.84        0.257 V
-====================  ==========  ==========  ==========  ==========
+Start-up (20 uA load, supply ramp 10 us, EN at 12.06 us):
 
-Efficiency at tt and 50 uA: 60.6 %. At tt and ss with no load the pump made
-no event between 12 and 60 us, so those runs give no window. The runs at tt
-25 uA, ss 25 uA and ss 50 uA stopped with "timestep too small" between 9.5
-and 12.5 us (``doc/failures/numerics.rst``).
+=============  ==========================================================
+Corner         Result
+=============  ==========================================================
+tt             stopped at 13.38 us, during calibration
+ss_1v08_0c     stopped at 12.50 us, during calibration
+ff_1v32_70c    settled: V+ 3.016 V, start-up 26.0 us, stress ratio 1.84,
+               worst forward bias 0.343 V, trim code 31, no invalid step
+=============  ==========================================================
 
-Step, calsar as RTL: lowest cycle-averaged V+ after 0 to 50 uA and highest
-after 50 to 0 uA, 2.995 and 3.029 V at tt, 2.990 and 3.023 V at ff; the ss run
-stopped at 15.1 us.
+Regulation (supply up from t = 0, load on with CAL_DONE):
 
-Start-up, calsar as kit cells: cut off at the 12-minute limit at tt and ff;
-at ss calibration ended at 16.5 us and the run stopped at 16.9 us.
+=============  ========  ===========================================================
+Corner         Load      Result
+=============  ========  ===========================================================
+tt             0         stopped at 13.64 us, before its third pump event
+tt             25 uA     stopped at 6.89 us
+tt             50 uA     V+ 2.997 V, ripple 32.2 mV, efficiency 54.8 % (window of
+                         four events in 2.25 us, stored energy 0.48 % of the
+                         input), stress ratio 1.87, forward bias 0.268 V, code 31
+ss_1v08_0c     0         stopped at 6.89 us
+ss_1v08_0c     25 uA     stopped at 1.75 us
+ss_1v08_0c     50 uA     stopped at 2.75 us
+ff_1v32_70c    0         finished, but its only skip period ended 1 mV or more
+                         away from where it began, so no window (stress ratio
+                         1.83, forward bias 0.255 V)
+ff_1v32_70c    25 uA     V+ 3.008 V, ripple 37.6 mV, efficiency 45.8 %, stress
+                         1.84, forward bias 0.257 V
+ff_1v32_70c    50 uA     V+ 2.999 V, ripple 30.9 mV, efficiency 48.3 %, stress
+                         1.84, forward bias 0.258 V
+=============  ========  ===========================================================
 
-Offset, comparator with calsar as RTL, 40 mismatch samples at ss: 25 ran to the
-end and all calibrated to within 2.9 mV (largest -2.82 mV); 15 stopped with
-"timestep too small".
+Calibration ended at 4.75 us in every regulation run that reached it, with
+code 31 and no invalid search step.
+
+Load step (0 to 50 uA at 7.06 us, back at 12.06 us): at tt the cycle-averaged
+V+ stayed between 2.985 and 3.015 V (stress ratio 1.88, forward bias
+0.269 V). The ss run stopped at 4.50 us, and the ff run stopped at its
+initial point (the operating point with the pump at its running levels).
+
+Hold (regulation at 50 uA, slow, 8 mismatch samples): sample 1 held V+ at
+2.989 V with 22.5 mV of ripple and code 35. Samples 2, 3, 4, 5, 7 and 8
+stopped between 0.50 and 3.50 us. Sample 6 stopped at its initial point and
+then repeated its checkpoint loop on no data until the 60-minute limit of
+the bench. The decks now quit when a run stops at its first point.

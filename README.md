@@ -49,25 +49,36 @@ the comparator offset.
 
 ## Results
 
-Figures from CI run 4fbe635 (`.ci/run` on a clean clone, 32 min), all from
-the schematic: no block is drawn yet, and the model is not built. A row marked
+Figures from CI run 0f41013 (`.ci/run` on a clean clone, 96 min on
+eight cores). Every figure comes from the schematic with estimated wire
+loads, except the rows marked extracted, which come from the drawn
+comparator in `signoff/comparator.toml`. The model is not built. A row marked
 open stands in `signoff/pending` with its reason. Corners: tt is 1.2 V, 27 C;
 ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x.
+"Stopped" means that ngspice stopped the run with "timestep too small"
+(`doc/failures/numerics.rst`), so it gave no figure.
+The run's last 42 minutes went to one hold sample that stopped at its
+initial point and then repeated its checkpoint loop until the bench's
+60-minute limit. The decks now quit at once in that case, and every other
+run had ended after about 54 minutes.
 
 | Row | Limit | Measured | Corner | Source | State |
 |---|---|---|---|---|---|
-| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | no value: run cut off at 12 min | tt | schematic, calsar as kit cells | open |
-| function: the same at every corner | 2.88 to 3.12 V | no value: cut off at tt and ff, timestep too small at 16.9 us at ss | all | schematic | open |
-| startup_us | at most 100 us | no value (calibration done at 16.5 us at ss) | all | schematic | open |
-| stress_ratio_startup | at most 2.0 | no value | all | schematic | open |
-| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 3.036 V at 50 uA; ff 3.013, 3.018, 3.020 V at 0, 25, 50 uA; 5 of 9 runs no value | tt, ff | schematic, calsar as RTL | open |
-| ripple_pp | at most 100 mV | 72.9 mV at 50 uA; ff 33, 50, 64 mV | tt, ff | schematic | open |
-| stress_ratio | at most 2.0 | 1.88 at 50 uA; ff 1.78 to 1.84 | tt, ff | schematic | open |
-| efficiency, 50 uA | at least 45% (stretch 55%) | 60.6% | tt | schematic | met |
-| iq_noload | at most 12 uA | no value: no pump event in 12 to 60 us (ff gives 17.4 uA, not judged) | tt | schematic | open |
-| offset_cal, 40 samples | at least 39 of 40 within 3 mV | 25 ran, all within 2.9 mV; 15 stopped with timestep too small | ss | schematic, calsar as RTL | open |
-| vplus_mismatch, 8 samples | 2.88 to 3.12 V | no value | ss | schematic | open |
-| step | 2.88 to 3.12 V | 2.995 and 3.029 V; ff 2.990 and 3.023 V; ss no value | tt, ff | schematic | open |
+| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | stopped at 13.4 us | tt | schematic, calsar as kit cells | open (tool) |
+| function: the same at every corner | 2.88 to 3.12 V | 3.016 V at ff; tt and ss stopped (13.4, 12.5 us) | all | schematic | open (tool) |
+| startup_us | at most 100 us | 26.0 us at ff; tt and ss stopped | all | schematic | open (tool) |
+| stress_ratio_startup | at most 2.0 | 1.84 at ff; tt and ss stopped | all | schematic | open (tool) |
+| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 2.997 V at tt 50 uA; 3.008 and 2.999 V at ff 25 and 50 uA; ff 0 uA gave one skip period only; the five tt and ss runs at 0 and 25 uA, and ss 50 uA, stopped | all | schematic | open (tool) |
+| ripple_pp | at most 100 mV | 32.2 mV at tt 50 uA; 37.6 and 30.9 mV at ff 25 and 50 uA | tt, ff | schematic | open (tool) |
+| stress_ratio | at most 2.0 | 1.87 at tt 50 uA; 1.83 to 1.84 at ff | tt, ff | schematic | open (tool) |
+| efficiency, 50 uA | at least 45% | 54.8% | tt | schematic | met |
+| efficiency_stretch | at least 55% | 54.8% | tt | schematic | stretch, missed |
+| iq_noload | at most 12 uA | stopped at 13.6 us, before its third pump event | tt | schematic | open (tool) |
+| offset_cal, 40 samples | at least 39 of 40 within 3 mV | 40 of 40, worst -1.34 mV | ss | schematic, calsar as RTL | met |
+| offset_cal_stretch | 39 of 40 within 1.5 mV | 40 of 40 | ss | schematic | stretch, met |
+| offset_precal (printed) | | sigma 2.58 mV | ss | schematic | printed |
+| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.989 V in sample 1; seven samples stopped, one of them at its initial point | ss | schematic | open (tool) |
+| step | 2.88 to 3.12 V | 2.985 to 3.015 V at tt; ss stopped at 4.5 us, ff at its initial point | all | schematic | open (tool) |
 | model_error | at most 20 mV | model not built | tt | model | open |
 | logic_bench | 0 failures | not built | tt | model | open |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
@@ -75,12 +86,25 @@ ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x.
 | core_headroom (own) | at least 3.3 V | 3.355 V | ss | schematic | met |
 | core_overdrive (own) | at least 0.1 V | 0.188 V | ss | schematic | met |
 | core_reverse_charge (own) | at most 15% | 2.1, 5.3, 8.7% | ss, tt, ff | schematic | met |
-| startup_forward_bias (own) | at most 0.4 V | no value | all | schematic | open |
-| regulation_forward_bias (own) | at most 0.4 V | 0.267 V at 50 uA; ff 0.250 to 0.257 V | tt, ff | schematic | open |
-| comparator_lsb (own) | at most 1.0 mV | 0.573, 0.690 mV; ff search failed (reads -7.28) | ss, tt, ff | schematic | open |
-| comparator_range_low (own) | at most -16 mV | -17.8 mV | ss | schematic | met |
-| comparator_range_high (own) | at least 16 mV | 18.3 mV | ss | schematic | met |
-| comparator_decision (own) | at most 40 ns | 17.5 ns | ss | schematic | met |
+| core_startup (own) | at least 2.88 V | 2.910, 3.533, 4.013 V | ss, tt, ff | schematic | met |
+| startup_forward_bias (own) | at most 0.4 V | 0.343 V at ff; tt and ss stopped | all | schematic | open (tool) |
+| regulation_forward_bias (own) | at most 0.4 V | 0.268 V at tt 50 uA; 0.255 to 0.258 V at ff | tt, ff | schematic | open (tool) |
+| startup_search, regulation_search, step_search, hold_search (own) | 0 invalid steps | 0 in every run that finished | all | schematic | open (tool) |
+| offset_search (own) | 0 invalid steps | 0 in 40 samples | ss | RTL in co-simulation | met |
+| comparator_lsb (own) | at most 1.0 mV | 0.576, 0.695, 0.891 mV | ss, tt, ff | schematic | met |
+| comparator_range_low (own) | at most -16 mV | -17.9 mV | ss | schematic | met |
+| comparator_range_high (own) | at least 16 mV | 18.4 mV | ss | schematic | met |
+| comparator_decision (own) | at most 40 ns | 19.9 ns | ss | schematic | met |
+| comparator_noise (own, printed) | | 387 uV rms, estimated from .noise | ss | schematic | printed |
+| comparator lsb (signoff/comparator.toml) | at most 1.0 mV | 0.461, 0.569, 0.704 mV | ss, tt, ff | extracted | met |
+| comparator DRC and LVS | clean | clean, 11,963 um2 | | drawn | met |
+| LU.b and wide-metal spacing (make kit_rules) | 0 violations | 0 and 0, worst tie distance 2.85 um | | drawn | met |
+
+The drawn comparator misses its decision time and its trim range at slow
+after extraction (58 to 73 ns, -15.0 / +14.0 mV), so the whole-circuit and
+offset runs still use its schematic (`doc/layout.rst`, `signoff/pending`).
+The block benches also ran at the crossings of the ranges, outside CI
+(`doc/crossings.rst`).
 
 ## Stability and start-up
 
