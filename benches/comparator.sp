@@ -107,6 +107,13 @@ cload dec 0 5f
 .control
 save v(stair) v(dec) v(ckc) v(vdd) i(vsup) i(vckc) v(inp) v(inn)
 tran 1n $&tstop 0 1n
+* a run stopped short gives no figure
+let t_now = 0
+let t_now = time[length(time) - 1]
+if t_now lt tstop - 1n
+  echo "comparator: transient stopped at $&t_now s, no figures"
+  quit 1
+end
 
 * trip point of each block from the pin levels of its last six decisions
 * The pins are sampled 1 ns before each clock edge, because TAP still carries

@@ -68,6 +68,13 @@ save all
 * decision, and takes twice as long.
 let tstop = 1.5/fclk_run
 tran 0.02n $&tstop 0 0.1n
+* a run stopped short gives no figure
+let t_now = 0
+let t_now = time[length(time) - 1]
+if t_now lt tstop - 1n
+  echo "comparator_noise: transient stopped at $&t_now s, no figures"
+  quit 1
+end
 let half = vdd_run/2
 let lower = (v(xdut.out_plus) + v(xdut.out_minus) - abs(v(xdut.out_plus) - v(xdut.out_minus)))/2
 meas tran t_clock when v(xdut.clock)=$&half rise=2

@@ -151,6 +151,13 @@ save @n.xdut.xn1a.nsg13_hv_nmos[vgs] @n.xdut.xn1a.nsg13_hv_nmos[vth]
 save @n.xdut.xn1b.nsg13_hv_nmos[vgs] @n.xdut.xn1b.nsg13_hv_nmos[vth]
 echo "progress: startup $&startup_run, skip $&skip_run, stage1_free $&stage1_free_run, drivers $&drivers_run"
 tran 1n $&tstop_run 0 2n
+* a run stopped short gives no figure
+let t_now = 0
+let t_now = time[length(time) - 1]
+if t_now lt tstop_run - 1n
+  echo "core: transient stopped at $&t_now s, no figures"
+  quit 1
+end
 rusage time
 write core.raw
 

@@ -21,6 +21,12 @@ cell refers to a cell that the file does not define. With
 ``--strict`` it also exits with 1 when a rule is broken, which the make target
 uses.
 
+In CI, ``make test`` runs ``make kit_rules`` after the sign-off and fails on
+any broken rule. It is not a bench of ``signoff``, because signoff takes a
+command bench only when it reads the netlist of its cell, and this script
+reads the GDS. On the comparator of CI run 0f41013 it measured no violation,
+with every N+ part within 2.85 um of a tie.
+
 Substrate ties (LU.b)
 ---------------------
 

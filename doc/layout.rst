@@ -159,20 +159,22 @@ Extraction              ``signoff extract signoff/comparator.toml comparator``
 ======================  ===========================================================
 
 The comparator bench on the extracted netlist gave the figures below, from
-ngspice runs of the deck that ``signoff sim signoff/comparator.toml
-comparator --corner tt`` writes, with the corner's models, supply and
-temperature for slow and fast. The schematic figures are those of
-``doc/results.rst``.
+ngspice runs on 25 December 2026 of the deck that ``signoff sim
+signoff/comparator.toml comparator --corner tt`` writes, with the corner's
+models, supply and temperature for slow and fast, on the layout committed in
+d55a318. The LSB figures agree with the extracted LSB row of CI run 0f41013.
+The last column is the schematic with its wire estimates, from the comparator
+bench of CI run 0f41013.
 
 =====================  ===========  ===========  ===========  ============
 Figure                 ss           tt           ff           tt schematic
 =====================  ===========  ===========  ===========  ============
-offset, code 100000    2.75 mV      4.73 mV      7.15 mV      1.08 mV
-trip, code 000000      -15.0 mV     -18.2 mV     -22.8 mV     -21.1 mV
-trip, code 111111      14.0 mV      17.6 mV      21.6 mV      22.3 mV
-LSB                    0.461 mV     0.569 mV     0.704 mV     0.690 mV
-decision time          72.7 ns      58.0 ns      60.3 ns      14.6 ns
-supply current         3.43 uA      4.21 uA      5.57 uA      0.92 uA
+offset, code 100000    2.75 mV      4.73 mV      7.15 mV      0.96 mV
+trip, code 000000      -15.0 mV     -18.2 mV     -22.8 mV     -21.2 mV
+trip, code 111111      14.0 mV      17.6 mV      21.6 mV      22.5 mV
+LSB                    0.461 mV     0.569 mV     0.704 mV     0.695 mV
+decision time          72.7 ns      58.0 ns      60.3 ns      14.8 ns
+supply current         3.43 uA      4.21 uA      5.57 uA      0.90 uA
 =====================  ===========  ===========  ===========  ============
 
 The LSB row holds at every corner. The decision time has grown fourfold,

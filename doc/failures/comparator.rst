@@ -215,7 +215,8 @@ is the larger part of the drain load behind the slow decision above, and its
 difference between the sides, which depends on the code, gives most of the
 extracted offset (4.73 mV at typical against 1.08 mV in the schematic).
 
-Three layouts were tried on the extracted netlist, each DRC and LVS clean,
+Three layouts were tried on the extracted netlist, each DRC and LVS clean
+(hand runs of the comparator bench on each extraction, 25 December 2026),
 and none was adopted, because each misses a row that the drawn cell meets
 now:
 

@@ -222,6 +222,16 @@ and the stop. The kit's later PSP release (103.8.2) changes the forward body
 bias limit of the surface potential for convergence, but it is not on this
 machine, and the project uses the kit as installed.
 
+Core start-up over 64 us
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core bench alone (no logic, no comparator) stops the same way once its
+start-up runs long enough: pumping 256 half-cycles from the supply ramp at
+ss_1v08_0c, it stopped at 64.3 us, on an isolation diode of stage 1
+(``signoff sim`` on 25 December 2026, schematic). With 128 half-cycles it
+finishes at every corner, so row core_startup judges V+ after 32 us of
+pumping.
+
 Whole-circuit runs too slow for CI
 ----------------------------------
 
