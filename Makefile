@@ -14,6 +14,8 @@ all: build/calsar.spice build/calsar.vvp build/stress/pump.ctl build/layout/comp
 
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 # calibration logic, mapped to kit cells
 # Until the logic is placed, every net carries 1 fF plus 1 fF for each cell

@@ -83,6 +83,9 @@ while (startup_at lt 0) and (cycle_end gt period)
 end
 let startup_us = startup_at * 1e6
 echo "startup_us = $&startup_us"
+
+* waveforms for the datasheet
+write startup.raw v(vdd) v(en) v(vplus) v(xdut.vmid) v(cal_done) i(vsup) i(vload_sense)
 .endc
 
 .include benches/code_trace.ctl

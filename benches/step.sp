@@ -46,6 +46,9 @@ end
 let cal_done_us = cal_done_at * 1e6
 echo "cal_done_us = $&cal_done_us"
 let stress_from = step_up
+
+* waveforms for the datasheet
+write step.raw v(vdd) v(en) v(vplus) v(xdut.vmid) v(cal_done) i(vsup) i(vload_sense)
 set main_plot = $curplot
 .endc
 

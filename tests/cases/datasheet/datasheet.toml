@@ -1,0 +1,2 @@
+# Datasheet cases
+include = "tests/cases/datasheet/limits.toml"
