@@ -10,12 +10,13 @@ TOP_NETS := vdd 0 clk vref en vplus cal_done
 .PHONY: all run test pytest kit_rules clean
 
 all: build/calsar.spice build/calsar.vvp build/stress/pump.ctl build/layout/comparator.gds \
-     build/comparator_estimated.spice
+     build/comparator_estimated.spice model
 
 include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
 include mk/datasheet.mk
+include mk/model.mk
 
 # calibration logic, mapped to kit cells
 # Until the logic is placed, every net carries 1 fF plus 1 fF for each cell

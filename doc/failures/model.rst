@@ -1,0 +1,74 @@
+Regulator model failures
+========================
+
+These notes record where the real-number model in ``model/`` did not follow
+the transistors, or where its bench could not run, and what was changed. The
+transistor figures come from the schematic at typical.
+
+VMID too low with the stage-1 capacitor taken off after its share
+-----------------------------------------------------------------
+
+The first model let the delivering stage-1 capacitor share its charge with
+the VMID reservoir once per event, and then took stage 2's refill and driver
+charge from the 200 pF reservoir alone. Pumping every half-cycle it gave VMID
+105 mV below the core bench at 51 uA and 212 mV below at 100 uA, and no
+switch resistance could close the gap. In the circuit the delivering
+capacitor stays on VMID through its PMOS for the whole half-cycle, so it
+carries its share of what stage 2 draws. The model now splits every draw on
+VMID between the reservoir and that capacitor, and the fit meets VMID within
+10 mV at 51 uA and 1 mV at 100 uA.
+
+Switch resistance with no effect
+--------------------------------
+
+With each transfer settling over a whole period, the time constants of the
+drawn switches (about 15 ns for stage 1 and 25 ns for stage 2) leave no
+charge behind, so the fit's first derivatives were zero at its start values
+of 150 ohm and 1.5 kohm. The resistances stayed there, and the open-loop V+ at
+100 uA came out 270 mV above the core bench. The fit now starts from 500 ohm
+and 5 kohm and lands near 470 ohm and 1.9 kohm. In the core runs the top
+plates still end each transfer within 2 mV of VMID and V+, so these values
+are effective output resistances of the stages, which hold losses that the
+model has no other term for, and not the resistances of the switches.
+
+Core run stopped at its initial point
+-------------------------------------
+
+A core run at 51 uA started from VMID 2.248 V and V+ 3.806 V stopped at its
+initial time point with "timestep too small" in the isolation diode of the
+stage-1 well, while starts a few tens of millivolts away ran normally. This
+is the PSP convergence problem of ``doc/failures/numerics.rst``. Each core
+run of the model bench now has two more starts (10 mV lower, then the core
+bench's own levels), tried in turn, and the bench fails if all three stop.
+
+Trip point taken between the comparator pins
+--------------------------------------------
+
+With the comparator's trip point from the comparator bench, which measures it
+between the input pins, and TAP taken as 0.19927 V+, the model's mean V+ at
+50 uA came out 3.0137 V against 2.9967 V on the whole circuit (17 mV high).
+In the whole-circuit run the comparator pumped at V+ = 2.9957 V and skipped at
+2.9970 V, while the model put the trip point at 3.0123 V. The pins are not
+the sources: TAP sits behind 480 kohm and VREF behind 10 kohm, and both carry
+small DC shifts from the sampling switches, which the search with CAL high
+never sees. Measured from V+ / 5 to the VREF source, the trip point at code
+31 lies 0.85 mV lower. The model bench now runs the comparator deck a second
+time with that input, and the model takes the regulation path from it and
+the calibration path from the pins. The model's mean V+ is now 2.9994 V,
+2.7 mV above the transistors.
+
+Planted fault with the stage-2 capacitors at half value
+-------------------------------------------------------
+
+The planted circuit fault that should move a figure of the model was tried
+with both stage-2 flying capacitors drawn at 12.5 pF (``signoff sim`` of the
+bench without its whole-circuit run, 25 December 2026, schematic). At
+typical the fit moved the stage-2 resistance from 1.95 to 10.2 kohm, the
+model's open-loop V+ at 51 uA from 3.85 to 3.42 V and its efficiency at
+50 uA from 54.6 to 51.8 %, but every one of these still meets a limit that
+the design can state, so no row catches the fault there. At the slow corner,
+where the headroom budget of 3.3 V would catch it, the core runs of the
+faulty circuit stopped with "timestep too small" from all three starts, and
+the correct circuit gave 3.302 V, only 2 mV above the budget, because the
+fit misses the core run at 51 uA by 17 mV. Neither is a catch, so the fault
+stays listed in ``signoff/pending``.
