@@ -75,9 +75,12 @@ in that run is listed below the table.
        through two flip-flops. Every state leads to done.
      - Startup bench (EN mid-cycle at 12.06 us). Icarus reset test
        (``benches/calsar_reset.sv``): no unknown output, reset asserted and
-       released mid-cycle, done within 40 cycles. The case with EN on a
-       clock edge and the self-checking bench at every phase of CLK are not
-       built yet (listed in ``signoff/pending``).
+       released mid-cycle, done within 40 cycles. Row logic_bench, the
+       self-checking testbench in the regulator model
+       (``model/calsar_bench.sv``): EN rising at 16 phases of CLK, two of
+       them exactly on its edges, EN dropped and restored during the search,
+       and 321 offsets across the trim range, 0 failures. The planted fault
+       ``calsar_first_bit`` makes it fail.
    * - DR-6
      - The longest runs exceed the CI time.
      - serious
@@ -206,8 +209,8 @@ runs repeated and varied. Nine findings followed, all serious.
        else where V+ is, with the change of stored energy in both rails
        added to the efficiency and the no-load current.
      - Rows efficiency and iq_noload; ``meas/regulation.py`` and its tests.
-       The energy balance by block at 50 uA waits for a regulation run at
-       typical that finishes.
+       The energy balance at 50 uA and typical (``doc/energy.rst``) accounts
+       for the measured input to within 0.55 % of it.
    * - RV-9
      - Loose steps flipped the logic's latches with no word in the log.
      - Every whole-circuit deck writes the trim code at each comparator

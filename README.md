@@ -135,13 +135,19 @@ that failed is listed in `signoff/pending`.
 | `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its RTL for co-simulation, writes the stress probes of the pump (`build/stress/`), draws the comparator (`build/layout/comparator.gds`) and writes the comparator schematic with its wire estimates (`build/comparator_estimated.spice`). |
 | `make run` | Simulates the whole regulator at typical: start-up, then regulation at 50 uA. |
 | `make test` | The test command. Runs `signoff run` on every configuration in `signoff/`, measures the kit rules LU.b and wide-metal spacing on the drawn comparator (`make kit_rules`), then runs the unit tests with pytest. |
+| `make model` | Builds the real-number regulator model and the logic's self-checking testbench with Verilator (`doc/model.rst`). |
+| `make model_records` | Runs the model's load step, 2 ms no-load record and trim coverage with the parameters in `model/typical.params`. |
+| `make calsar_bench` | Runs the logic's self-checking testbench. |
+| `make flow` | Takes the calibration logic through the stock OpenROAD flow and times it (`doc/calsar_flow.rst`). |
+| `make datasheet` | Writes the datasheet's plots and `doc/datasheet_figures.json` from the last `signoff run signoff/kawa_boost.toml`. |
 | `make crossings` | Runs the block benches at the crossings of the ranges (`flow/crossings.toml`, outside CI, about 10 minutes). Results in `doc/crossings.rst`. |
 | `make layout-image` | Writes the layout picture `doc/comparator_layout.png`. |
 | `.ci/run` | Installs what it uses, builds from source, runs `make test`, prints `signoff/pending` and the run time. |
 
 The tools on PATH must include ngspice, Yosys (with read_slang), Icarus
-Verilog, Magic, Netgen, KLayout and Python 3 with pytest, NumPy and the
-klayout module. The kit is found through `PDK_ROOT`.
+Verilog, Verilator, Magic, Netgen, KLayout, OpenROAD with OpenSTA (`sta`),
+and Python 3 with pytest, NumPy, Matplotlib and the klayout module. The kit
+is found through `PDK_ROOT`, and the stock OpenROAD flow through `FLOW_HOME`.
 
 ## Repository layout
 
@@ -151,8 +157,9 @@ klayout module. The kit is found through `PDK_ROOT`.
 | `rtl/` | The calibration logic. |
 | `benches/` | ngspice testbenches and their shared fixture. |
 | `layout/` | The Magic Tcl script that draws the comparator, and the script of its picture. |
-| `flow/` | Synthesis script, the gate-netlist writer, the kit-rule measurement and the crossings configuration. |
-| `meas/` | Measurement scripts that the benches run after ngspice: device stress, the trim code trace, and the regulation window. |
+| `model/` | The real-number SystemVerilog model of the regulator, its parameters at typical and the logic's testbench. |
+| `flow/` | Synthesis script, the gate-netlist writer, the stock-flow configuration of the calibration logic and its script, the kit-rule measurement and the crossings configuration. |
+| `meas/` | Measurement scripts: device stress, the trim code trace and the regulation window, which the benches run after ngspice, and the datasheet plots. |
 | `tests/` | pytest unit tests, with their cases in `tests/cases/`. |
 | `signoff/` | The sign-off configurations (the regulator, and the drawn comparator alone), the locked limits and the open items. |
-| `doc/` | Results, design review, layout, crossings, comparator noise, kit rules, design failure notes and bench times. |
+| `doc/` | Datasheet, results, design review, energy balance, model, logic flow, layout, crossings, comparator noise, kit rules, design failure notes and bench times. |
