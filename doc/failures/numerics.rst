@@ -213,6 +213,15 @@ nothing else switches during the ramp. Each stop after EN is one sample of a
 chaotic process: any change of the netlist, even a zero-volt current probe,
 moves it.
 
+The energy balance (``doc/energy.rst``) shows this directly. The regulation
+run at typical and 50 uA finishes as it stands. With 0 V current probes in
+series with block supply pins, run by hand on 25 December 2026, one probe
+set of the eight run to their end finished (the core's VDD pin). Five
+stopped between 0.88 and 9.39 us. Two with a probe on the drivers' VMID pin,
+one of them with probes inside the core as well, stopped at their operating
+point. Every set with that probe failed dynamic and true gmin stepping,
+which the same deck without probes passes.
+
 What stands
 ~~~~~~~~~~~
 
