@@ -266,7 +266,13 @@ efficiency_pct_schematic            transistors  Its efficiency
 error_mv                            both         vplus_model_v - vplus_schematic_v, in mV, signed
 ==================================  ===========  ==================================================
 
-The row ``model_error`` holds ``error_mv`` to 20 mV at typical.
+The row ``model_error`` holds ``error_mv`` to 20 mV at typical. A second
+bench, ``model_fit``, runs the same command with ``--blocks-only`` at
+typical, and two rows hold the model's own figures to the specification's
+limits: ``model_efficiency`` (``efficiency_model_pct``, at least 45 %) and
+``model_vplus`` (``vplus_model_v``, 2.88 to 3.12 V). The planted fault
+``divider_unit_short`` (every divider unit 8.64 um long in place of 864 um)
+must fail ``model_efficiency``.
 
 Results at typical
 ~~~~~~~~~~~~~~~~~~
@@ -286,7 +292,8 @@ The schematic figures come from a run of the bench whose model still took the
 comparator's trip point between the pins (``doc/failures/model.rst``), and
 which printed ``error_mv = 16.93``. The model figures come from
 ``model/typical.params``, which the bench writes again unchanged, so the model
-is 2.7 mV above the transistors. In the whole-circuit run the
+is 2.7 mV above the transistors. A later ``signoff sim`` of the whole bench
+on 25 December 2026 printed ``error_mv = 2.638``. In the whole-circuit run the
 comparator pumped at V+ = 2.9957 V and skipped at 2.9970 V, and the model's
 regulation path puts the trip point at 2.9971 V. The model's ripple is 48 %
 above the transistors', because its stage-2 events each carry about 29 pC

@@ -72,3 +72,10 @@ faulty circuit stopped with "timestep too small" from all three starts, and
 the correct circuit gave 3.302 V, only 2 mV above the budget, because the
 fit misses the core run at 51 uA by 17 mV. Neither is a catch, so the fault
 stays listed in ``signoff/pending``.
+
+The fault now planted is a divider whose units are typed 8.64 um long in
+place of 864 um. It moves the fitted divider unit from 612 kohm to 6.2 kohm,
+and the model at typical then gives 18.4 % efficiency and 2.656 V at 50 uA,
+so rows ``model_efficiency`` and ``model_vplus`` both fail, while the correct
+circuit gives 54.56 % and 2.999 V (``signoff sim`` of ``model_fit`` on
+25 December 2026).
