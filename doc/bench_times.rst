@@ -64,3 +64,14 @@ ended 53 minutes after the start. One hold sample, stopped at its initial
 point, looped until its 60-minute limit and set the total. The whole sign-off
 is therefore still well above the 200 core-minutes it should take, and above
 the 30 minutes that CI aims at, whenever the whole-circuit runs go far.
+
+In CI run 6248478 the whole ``.ci/run`` took 62 minutes on eight cores. The
+models configuration's rows took 53 minutes (3,191 s), and its three planted
+faults 3.5 minutes. The ``model`` bench ran for 18 minutes on two cores (its
+whole-circuit run at typical and 50 uA on one, the block runs on the other),
+``model_fit`` for about 5 minutes, the stock flow of the calibration logic
+for about 80 s and the logic testbench for about 15 s. The same run on the
+machine that lands the project took 77 minutes for the commit before the
+model and the flow were added, so that machine is slower than this one, and
+the sign-off is still above the 200 core-minutes and the 30 minutes that it
+should take.

@@ -220,10 +220,10 @@ runs repeated and varied. Nine findings followed, all serious.
        change after CAL_DONE. CKL is buffered for its 17 flip-flops.
      - Own rows on the count, 0 at every corner.
 
-State in CI run 0f41013
+State in CI run 6248478
 -----------------------
 
-Figures from the schematic unless a line says extracted.
+Figures from the schematic unless a line says extracted or model.
 
 - DR-1: core_headroom 3.355 V and core_overdrive 0.188 V at slow, met. Rows
   vplus_mean and vplus_mismatch at slow gave no value (every slow regulation
@@ -232,16 +232,16 @@ Figures from the schematic unless a line says extracted.
   the regulation runs finished (typical 50 uA, fast at every load); the
   start-up at fast gave 1.84 and 0.343 V. The other runs stopped, open.
 - DR-3 and DR-9: efficiency 54.8 % at typical and 50 uA, met (stretch 55 %
-  missed).
+  missed). The energy balance (``doc/energy.rst``) explains it to within
+  0.55 % of the input.
 - DR-4 and R2-1: startup_forward_bias 0.343 V at fast; typical and slow
   stopped, open. The core alone starts from the supply ramp at every corner
-  (row core_startup, 2.910, 3.533 and 4.013 V), with at most 0.380 V of
-  forward bias.
-- DR-5: logic_reset 0 unknown outputs, met. Every run that calibrated held
-  code 31 (hold sample 1: 35) with no invalid search step.
-- DR-6: the CI run took 96 minutes. Without the hold sample that
-  looped until its 60-minute limit it would have ended after about 54
-  minutes (``doc/bench_times.rst``).
+  (row core_startup, 2.910, 3.533 and 4.013 V).
+- DR-5: logic_reset 0 unknown outputs and logic_bench 0 failures in 2,771
+  checks (EN at 16 phases of CLK, two on its edges, and dropped during the
+  search), met. Every whole-circuit run that calibrated held code 31 (hold
+  sample 1: 35) with no invalid search step.
+- DR-6: the CI run took 62 minutes on eight cores (``doc/bench_times.rst``).
 - DR-7: offset_cal 40 of 40 samples within 3 mV at slow (worst -1.34 mV),
   met; offset before calibration sigma 2.58 mV.
 - DR-8: comparator LSB 0.576, 0.695 and 0.891 mV at slow, typical and fast,
@@ -250,4 +250,5 @@ Figures from the schematic unless a line says extracted.
   drawn cell is not used in the whole-circuit runs yet (``signoff/pending``).
 - R2-2: core_reverse_charge 2.1, 5.3 and 8.7 % at slow, typical and fast, met.
 - RV-1: not solved. 16 of the 23 whole-circuit runs stopped, two of them at
-  the initial point.
+  the initial point. The model bench's own whole-circuit run at typical and
+  50 uA finished (model_error 2.6 mV, model and schematic).

@@ -1,9 +1,10 @@
 Results
 =======
 
-Every figure on this page comes from ``signoff run`` in CI run 0f41013
-(``.ci/run`` on a clean clone, 96 minutes on eight cores), from the
-schematic unless a line says otherwise. The comparator rows of
+Every figure on this page comes from ``signoff run`` in CI run 6248478
+(``.ci/run`` on a clean clone of commit 6248478, 62 minutes on eight cores),
+from the schematic unless a line says otherwise. Every figure that the
+earlier CI run 0f41013 also made came out the same. The comparator rows of
 ``signoff/comparator.toml`` come from its extracted layout. The table of rows
 is in ``README.md``, and the rows still open stand in ``signoff/pending``.
 
@@ -129,5 +130,49 @@ initial point (the operating point with the pump at its running levels).
 Hold (regulation at 50 uA, slow, 8 mismatch samples): sample 1 held V+ at
 2.989 V with 22.5 mV of ripple and code 35. Samples 2, 3, 4, 5, 7 and 8
 stopped between 0.50 and 3.50 us. Sample 6 stopped at its initial point and
-then repeated its checkpoint loop on no data until the 60-minute limit of
-the bench. The decks now quit when a run stops at its first point.
+quit at once with no figure.
+
+Regulator model
+---------------
+
+The ``model`` bench fitted the model to the block runs at typical and
+compared it with its own whole-circuit run at 50 uA: mean V+ 2.9994 V in the
+model against 2.9967 V on the transistors, ``error_mv = 2.638`` (row
+model_error, at most 20 mV). The model's ripple at 50 uA is 47.6 mV against
+32.2 mV and its efficiency 54.56 % against 54.76 % (``doc/model.rst``). The
+``model_fit`` bench, the same fit without the whole circuit, gave the same
+model figures (rows model_efficiency and model_vplus).
+
+The model records at typical come from ``make model_records`` with
+``model/typical.params`` (model): load step 0 to 50 uA and back, lowest and
+highest cycle average 2.982 and 3.028 V; no load over 2 ms, mean V+ 3.013 V,
+ripple 33.4 mV, supply current 5.80 uA; every offset from -24.8 to +24.8 mV
+calibrates to within 3 mV, and 10,000 offset draws with a sigma of 2.58 mV
+all do, the worst residual being 1.56 mV.
+
+Calibration logic
+-----------------
+
+The self-checking testbench in the model (row logic_bench) made 2,771
+checks with no failure. The stock OpenROAD flow routed the logic with no
+violation, and OpenSTA on its routed netlist with 5 % derate gave a worst
+setup slack of 79.2 ns and a worst hold slack of 0.126 ns over the slow and
+fast Liberty (``doc/calsar_flow.rst``).
+
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy. All four were
+caught in this run.
+
+=========================  ===================================  ==========================
+Fault                      Slip                                 Caught by
+=========================  ===================================  ==========================
+fixed_switch_on_cal        half-LSB finger's switch on CAL      LVS of the drawn comparator
+msb_group_half             MSB trim group from the 16-finger    comparator_range_high
+                           array
+divider_unit_short         divider units 8.64 um long, not      model_efficiency (model)
+                           864 um
+calsar_first_bit           search starts one bit below the MSB  logic_bench
+=========================  ===================================  ==========================
+

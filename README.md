@@ -49,18 +49,15 @@ the comparator offset.
 
 ## Results
 
-Figures from CI run 0f41013 (`.ci/run` on a clean clone, 96 min on
-eight cores). Every figure comes from the schematic with estimated wire
-loads, except the rows marked extracted, which come from the drawn
-comparator in `signoff/comparator.toml`. The model is not built. A row marked
-open stands in `signoff/pending` with its reason. Corners: tt is 1.2 V, 27 C;
-ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x.
-"Stopped" means that ngspice stopped the run with "timestep too small"
-(`doc/failures/numerics.rst`), so it gave no figure.
-The run's last 42 minutes went to one hold sample that stopped at its
-initial point and then repeated its checkpoint loop until the bench's
-60-minute limit. The decks now quit at once in that case, and every other
-run had ended after about 54 minutes.
+Figures from CI run 6248478 (`.ci/run` on a clean clone of commit 6248478,
+62 minutes on eight cores). Every figure comes from the schematic with
+estimated wire loads, except the rows marked extracted, which come from the
+drawn comparator in `signoff/comparator.toml`, and those marked model. A row
+marked open stands in `signoff/pending` with its reason. Corners: tt is
+1.2 V, 27 C; ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast
+MOS, MIM 1.1x. "Stopped" means that ngspice stopped the run with "timestep
+too small" (`doc/failures/numerics.rst`), so it gave no figure. The
+datasheet is `doc/datasheet.md`.
 
 | Row | Limit | Measured | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -73,16 +70,19 @@ run had ended after about 54 minutes.
 | stress_ratio | at most 2.0 | 1.87 at tt 50 uA; 1.83 to 1.84 at ff | tt, ff | schematic | open (tool) |
 | efficiency, 50 uA | at least 45% | 54.8% | tt | schematic | met |
 | efficiency_stretch | at least 55% | 54.8% | tt | schematic | stretch, missed |
-| iq_noload | at most 12 uA | stopped at 13.6 us, before its third pump event | tt | schematic | open (tool) |
+| iq_noload | at most 12 uA | stopped at 13.6 us, before its third pump event; the model gives 5.80 uA | tt | schematic; model | open (tool) |
 | offset_cal, 40 samples | at least 39 of 40 within 3 mV | 40 of 40, worst -1.34 mV | ss | schematic, calsar as RTL | met |
 | offset_cal_stretch | 39 of 40 within 1.5 mV | 40 of 40 | ss | schematic | stretch, met |
 | offset_precal (printed) | | sigma 2.58 mV | ss | schematic | printed |
 | vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.989 V in sample 1; seven samples stopped, one of them at its initial point | ss | schematic | open (tool) |
 | step | 2.88 to 3.12 V | 2.985 to 3.015 V at tt; ss stopped at 4.5 us, ff at its initial point | all | schematic | open (tool) |
-| model_error | at most 20 mV | model not built | tt | model | open |
-| logic_bench | 0 failures | not built | tt | model | open |
+| model_error | at most 20 mV | 2.6 mV (model 2.9994 V, transistors 2.9967 V) | tt | model and schematic | met |
+| logic_bench | 0 failures | 0 in 2,771 checks | tt | model with the RTL, Verilator | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | flow not run | | flow | open |
+| flow_violations | 0 | 0 | slow, fast | stock OpenROAD flow, routed | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 79.2 ns, 0.126 ns | slow, fast, 5% derate | stock OpenROAD flow, routed | met |
+| model_efficiency (own) | at least 45% | 54.56% | tt | model | met |
+| model_vplus (own) | 2.88 to 3.12 V | 2.999 V | tt | model | met |
 | core_headroom (own) | at least 3.3 V | 3.355 V | ss | schematic | met |
 | core_overdrive (own) | at least 0.1 V | 0.188 V | ss | schematic | met |
 | core_reverse_charge (own) | at most 15% | 2.1, 5.3, 8.7% | ss, tt, ff | schematic | met |
@@ -99,6 +99,7 @@ run had ended after about 54 minutes.
 | comparator lsb (signoff/comparator.toml) | at most 1.0 mV | 0.461, 0.569, 0.704 mV | ss, tt, ff | extracted | met |
 | comparator DRC and LVS | clean | clean, 11,963 um2 | | drawn | met |
 | LU.b and wide-metal spacing (make kit_rules) | 0 violations | 0 and 0, worst tie distance 2.85 um | | drawn | met |
+| planted faults | each caught | 3 of 3 in `signoff/kawa_boost.toml` (MSB trim group at half size: range rows; divider units 100 times short: model rows; logic bit index off by one: logic_bench), 1 of 1 in `signoff/comparator.toml` (layout: LVS) | | | met |
 
 The drawn comparator misses its decision time and its trim range at slow
 after extraction (58 to 73 ns, -15.0 / +14.0 mV), so the whole-circuit and
@@ -121,7 +122,7 @@ Four blocks hold a state that must start:
 | Doubler core | Each switch is gated from the opposite branch, so it needs its top plates above VDD. The Schottky precharge diodes hold VMID and V+ a diode drop below VDD, and the stage-1 clamps carry the first edges. | Row core_startup: V+ inside the regulation band after 32 us of pumping from the precharged state at 51 uA, every corner, with the lsdrv block driving. |
 | Level shifters in lsdrv | Cross-coupled, so any power-up state is overwritten by the first P3 or P4 edge. | Row core_startup, in which the lsdrv block drives the core from the supply ramp on. |
 | StrongARM and SR latch | Reset on every CKC low phase. The SR latch takes the first decision. | Comparator bench. |
-| calsar | Asynchronous reset while EN is low, released through two flip-flops. | Row logic_reset in Icarus, and the trim code trace of every whole-circuit run. |
+| calsar | Asynchronous reset while EN is low, released through two flip-flops. | Row logic_reset in Icarus, row logic_bench (EN rising at 16 phases of CLK, two of them on its edges, and dropped during the search), and the trim code trace of every whole-circuit run. |
 
 ## Building and testing
 
