@@ -93,7 +93,7 @@ above use the comparator schematic (`doc/layout.rst`).
 ## Curves
 
 Start-up on transistors at ff (1.32 V, 70 C) with 20 uA. The supply ramps in
-10 us, EN rises at 12.06 us, calibration ends at 16.5 us and the pump then
+10 us, EN rises at 12.06 us, calibration ends at 16.6 us and the pump then
 runs every half-cycle until V+ first passes 3.0 V, after which it skips. The
 start-up runs at tt and ss stopped during calibration and gave no curve.
 
