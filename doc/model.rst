@@ -293,7 +293,8 @@ comparator's trip point between the pins (``doc/failures/model.rst``), and
 which printed ``error_mv = 16.93``. The model figures come from
 ``model/typical.params``, which the bench writes again unchanged, so the model
 is 2.7 mV above the transistors. A later ``signoff sim`` of the whole bench
-on 25 December 2026 printed ``error_mv = 2.638``. In the whole-circuit run the
+on 25 December 2026 printed ``error_mv = 2.638``, and so did the ``model``
+bench in CI run 6248478. In the whole-circuit run the
 comparator pumped at V+ = 2.9957 V and skipped at 2.9970 V, and the model's
 regulation path puts the trip point at 2.9971 V. The model's ripple is 48 %
 above the transistors', because its stage-2 events each carry about 29 pC
