@@ -318,7 +318,9 @@ These records were made with the parameters of ``model/typical.params`` by::
     make model_records
 
 which runs the model program four times and writes each log to
-``build/model/records/``. Every figure in this section comes from the model.
+``build/model/records/``. The figures below come from the model of commit
+32be1a0 (unchanged since), run again on 25 December 2026 with the same
+result. Every figure in this section comes from the model.
 
 ==============================================  ==============
 Record                                          Model

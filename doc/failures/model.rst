@@ -79,3 +79,14 @@ and the model at typical then gives 18.4 % efficiency and 2.656 V at 50 uA,
 so rows ``model_efficiency`` and ``model_vplus`` both fail, while the correct
 circuit gives 54.56 % and 2.999 V (``signoff sim`` of ``model_fit`` on
 25 December 2026).
+
+Planted fault aimed at the core bench
+-------------------------------------
+
+A first circuit fault for a block bench put the bodies of the stage-1 refill
+NMOS on VSS, which should take the refill overdrive at slow below 0.1 V. With
+it the core bench at ss_1v08_0c stopped with "timestep too small" at 4.8 us,
+and its start-up run at 37.6 us (``signoff sim`` on 25 December 2026,
+schematic), so the row failed without a measurement. The fault was dropped,
+and the comparator fault ``msb_group_half``, which the comparator bench
+measures (-12.9 / +13.3 mV range at slow), took its place.
