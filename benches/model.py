@@ -105,11 +105,12 @@ def own_deck(title, env, body):
 
 CLOCK_DECK = """
 .options method=gear reltol=1e-4 chgtol=1e-15
-.param thalf={1/fclk}
+.param thalf={1/fclk} periods=16
+.csparam periods={periods}
 .csparam thalf_run={thalf}
 .csparam tpump={2u + 125n}
-.csparam tskip={2u + 125n + 16/fclk}
-.csparam tend={2u + 125n + 32/fclk}
+.csparam tskip={2u + 125n + periods/fclk}
+.csparam tend={2u + 125n + 2*periods/fclk}
 
 * supply, clock from 125 ns, EN and CAL_DONE high before the pattern
 vsup vdd_src 0 pwl(0 0 100n {vdd})
@@ -121,8 +122,8 @@ ren en_src en 1k
 vdone done_src 0 pwl(0 0 1.06u 0 1.062u {vdd})
 rdone done_src cal_done 1k
 
-* pump request for 16 periods, then 16 skipped
-vpump pump_src 0 pwl(0 0 1.9u 0 1.902u {vdd} {2.06u + 16/fclk} {vdd} {2.062u + 16/fclk} 0)
+* pump request for a run of periods, then as many skipped
+vpump pump_src 0 pwl(0 0 1.9u 0 1.902u {vdd} {2.06u + periods/fclk} {vdd} {2.062u + periods/fclk} 0)
 rpump pump_src pump 1k
 
 xdut vdd 0 clk en pump cal_done p1 p2 p3 p4 ckc ckl clkgen
@@ -148,7 +149,7 @@ meas tran q_pump integ i(vsup) from=$&tpump to=$&tskip
 meas tran q_skip integ i(vsup) from=$&tskip to=$&tend
 let span = tend - tskip
 let clock_idle_ua = -q_skip/span*1e6
-let clock_charge_pc = -(q_pump - q_skip)/16*1e12
+let clock_charge_pc = -(q_pump - q_skip)/periods*1e12
 echo "clock_idle_ua = $&clock_idle_ua"
 echo "clock_charge_pc = $&clock_charge_pc"
 .endc
@@ -156,10 +157,11 @@ echo "clock_charge_pc = $&clock_charge_pc"
 
 DRIVER_DECK = """
 .options method=gear reltol=1e-4 chgtol=1e-15
-.param vmid_reg={2.1 + 4/3*(vdd - 1.2)}
+.param vmid_reg={2.1 + 4/3*(vdd - 1.2)} periods=16
+.csparam periods={periods}
 .csparam tfrom={1u}
-.csparam tto={1u + 16/fclk}
-.csparam tend={1u + 16/fclk + 10n}
+.csparam tto={1u + periods/fclk}
+.csparam tend={1u + periods/fclk + 10n}
 
 * supplies, VMID at its regulated level
 vsupply vsup 0 pwl(0 0 100n {vdd})
@@ -192,8 +194,8 @@ if t_now lt tend - 1n
 end
 meas tran q_vdd integ i(vsupply) from=$&tfrom to=$&tto
 meas tran q_vmid integ i(vmidsrc) from=$&tfrom to=$&tto
-let driver_vdd_pc = -q_vdd/16*1e12
-let driver_vmid_pc = -q_vmid/16*1e12
+let driver_vdd_pc = -q_vdd/periods*1e12
+let driver_vmid_pc = -q_vmid/periods*1e12
 echo "driver_vdd_pc = $&driver_vdd_pc"
 echo "driver_vmid_pc = $&driver_vmid_pc"
 .endc
