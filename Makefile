@@ -1,7 +1,10 @@
 # kawa-boost build
 
 PDK_ROOT ?= /opt/pdk
-STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELLS := $(STDCELL_DIR)/spice/sg13g2_stdcell.spice
+STDCELL_LIB := $(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_VERILOG := $(STDCELL_DIR)/verilog/sg13g2_stdcell.v $(STDCELL_DIR)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 BLOCKS := cells/kawa_boost.spice cells/doubler_core.spice cells/lsdrv.spice \
           cells/clkgen.spice cells/divider.spice cells/comparator.spice
@@ -9,8 +12,8 @@ TOP_NETS := vdd 0 clk vref en vplus cal_done
 
 .PHONY: all run test pytest kit_rules clean
 
-all: build/calsar.spice build/calsar.vvp build/stress/pump.ctl build/layout/comparator.gds \
-     build/comparator_estimated.spice model
+all: build/calsar.spice build/calsar.vvp build/calsar_cosim.spice build/calsar_cosim.vvp \
+     build/stress/pump.ctl build/layout/comparator.gds build/comparator_estimated.spice model
 
 include mk/layout.mk
 include mk/crossings.mk
@@ -33,6 +36,18 @@ build/calsar.spice: build/calsar.json flow/spice_netlist.py
 build/comparator_estimated.spice: cells/comparator.spice cells/comparator_wires.spice
 	@mkdir -p build
 	sed -e '/^\.ends comparator/e cat cells/comparator_wires.spice' $< > $@
+
+# calibration logic in co-simulation for the whole-circuit benches
+# The gate netlist runs in Icarus on the kit's cell models, behind kit input
+# and output cells. Icarus warns that it cannot model the cells' timing paths
+# (ifnone), so those warnings go to the log.
+build/calsar_cosim.vvp: benches/calsar_cosim.sv build/calsar.json $(STDCELL_VERILOG)
+	iverilog -g2012 -s calsar_cosim -o $@ benches/calsar_cosim.sv build/calsar_gates.v \
+	    $(STDCELL_VERILOG) > build/calsar_cosim.log 2>&1 || (cat build/calsar_cosim.log; exit 1)
+
+build/calsar_cosim.spice: build/calsar.json flow/cosim_netlist.py flow/spice_netlist.py
+	$(PYTHON) flow/cosim_netlist.py $< $(STDCELL_LIB) $(STDCELLS) $@ --top calsar \
+	    --vvp '$$ROOT/build/calsar_cosim.vvp' --wire 1 1
 
 # calibration logic for the offset bench's co-simulation
 build/calsar.vvp: rtl/calsar.sv

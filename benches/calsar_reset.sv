@@ -16,6 +16,24 @@ module calsar_reset;
 
     calsar dut (.*);
 
+    // Reset held low from time zero with the clock stopped, through the
+    // wrapper that the whole-circuit benches co-simulate
+    logic       held_clk = 1'b0;
+    logic       held_rst_n = 1'b0;
+    logic       held_dec = 1'b0;
+    logic [5:0] held_trim;
+    logic       held_cal;
+    logic       held_cal_done;
+
+    calsar_cosim held (
+        .clk(held_clk),
+        .rst_n(held_rst_n),
+        .dec(held_dec),
+        .trim(held_trim),
+        .cal(held_cal),
+        .cal_done(held_cal_done)
+    );
+
     // count unknown output bits
     task automatic check(input string when);
         logic [7:0] outputs;
@@ -31,6 +49,23 @@ module calsar_reset;
             $display("calsar_reset: unknown output %b %b %b %s", trim, cal, cal_done, when);
         end
     endtask
+
+    // Check the held reset state once the wrapper's delay has passed
+    initial begin
+        logic [7:0] outputs;
+        #5;
+        outputs = {held_trim, held_cal, held_cal_done};
+        checks = checks + 1;
+        for (int index = 0; index < 8; index++)
+            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
+                unknown = unknown + 1;
+        if (outputs !== {6'b100000, 1'b1, 1'b0}) begin
+            $display("calsar_reset: reset held from time zero gives %b %b %b",
+                     held_trim, held_cal, held_cal_done);
+            if (^outputs !== 1'bx)
+                unknown = unknown + 1;
+        end
+    end
 
     initial begin
         // Assert reset with the clock and decision still unknown

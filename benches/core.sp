@@ -1,11 +1,11 @@
 doubler core testbench
 
 * case selection
-* By default the run starts near the settled state, set by .ic. startup=1
-* ramps VDD instead and starts pumping at 12.06 us. skip=N pumps one
-* half-cycle in N from V+ = 3.0 V, with stage 1 pumping every half-cycle if
-* stage1_free=1. drivers=0 swaps the lsdrv block for inverter chains, which
-* simulate about eight times faster.
+* By default the run starts near the settled state, from levels held until
+* just before pumping. startup=1 ramps VDD instead and starts pumping at
+* 12.06 us. skip=N pumps one half-cycle in N from V+ = 3.0 V, with stage 1
+* pumping every half-cycle if stage1_free=1. drivers=0 swaps the lsdrv block
+* for inverter chains, which simulate about eight times faster.
 .param startup=0
 .param skip=1
 .param stage1_free=0
@@ -46,11 +46,48 @@ rsupply vsup vdd 1
 xdut vdd 0 vmid vplus b1a b1b b2a b2b doubler_core
 
 * near-settled start, branch A refilled
-* The driver outputs are set too, because the operating point with the
-* lsdrv block fails to converge at slow without them.
+* VMID, V+, the top plates and the driver outputs are pulled to their levels
+* through 100 ohm and let go over 10 ns, 100 ns before pumping starts. This
+* replaces .ic, with which the operating point needed source stepping at slow
+* and the transient fallback at typical.
+.param t_release={tpump - 100n}
 .if (startup == 0)
-.ic v(vmid)={vmid0} v(vplus)={vplus0} v(xdut.t1a)={vdd} v(xdut.t1b)={vmid0} v(xdut.t2a)={vmid0} v(xdut.t2b)={vplus0}
-.ic v(b1a)=0 v(b1b)={vdd} v(b2a)=0 v(b2b)={vmid0}
+bhold_vmid vmid 0 i=(v(vmid) - {vmid0})/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_vplus vplus 0 i=(v(vplus) - {vplus0})/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_t1a xdut.t1a 0 i=(v(xdut.t1a) - {vdd})/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_t1b xdut.t1b 0 i=(v(xdut.t1b) - {vmid0})/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_t2a xdut.t2a 0 i=(v(xdut.t2a) - {vmid0})/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_t2b xdut.t2b 0 i=(v(xdut.t2b) - {vplus0})/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_b1a b1a 0 i=v(b1a)/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_b1b b1b 0 i=(v(b1b) - {vdd})/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_b2a b2a 0 i=v(b2a)/100*min(1, max(0, ({t_release} - time)/10n))
+bhold_b2b b2b 0 i=(v(b2b) - {vmid0})/100*min(1, max(0, ({t_release} - time)/10n))
+.endif
+
+* first guess of the operating point
+* From a zero guess the first Newton solve fails with the lsdrv block in
+* place, and with only some of its nodes guessed it succeeds at some corners
+* only, so every inner node of the four drivers is guessed at its level.
+* Branch A refills, so P1 and P3 are low. With the supply off, the rails are
+* guessed at zero.
+.if (startup == 0)
+.if (drivers == 1)
+.nodeset v(xdrv.xd1a.pp)={vdd} v(xdrv.xd1a.noff)=0 v(xdrv.xd1a.pm)=0 v(xdrv.xd1a.pb)=0 v(xdrv.xd1a.gp)={vdd} v(xdrv.xd1a.nn)=0
++ v(xdrv.xd1a.nm)=0 v(xdrv.xd1a.gn)={vdd}
+.nodeset v(xdrv.xd1b.pp)=0 v(xdrv.xd1b.noff)={vdd} v(xdrv.xd1b.pm)=0 v(xdrv.xd1b.pb)={vdd} v(xdrv.xd1b.gp)=0 v(xdrv.xd1b.nn)={vdd}
++ v(xdrv.xd1b.nm)=0 v(xdrv.xd1b.gn)=0
+.nodeset v(xdrv.x2a)={vmid0} v(xdrv.y2a)=0 v(xdrv.x2b)=0 v(xdrv.y2b)={vmid0}
+.nodeset v(xdrv.xd2a.pp)={vmid0} v(xdrv.xd2a.noff)=0 v(xdrv.xd2a.pm)=0 v(xdrv.xd2a.pb)=0 v(xdrv.xd2a.gp)={vmid0} v(xdrv.xd2a.nn)=0
++ v(xdrv.xd2a.gpa)={vmid0} v(xdrv.xd2a.nm1)=0 v(xdrv.xd2a.nm2)=0 v(xdrv.xd2a.gn)={vmid0} v(xdrv.xd2a.nfm)={vmid0} v(xdrv.xd2a.gna)={vmid0}
++ v(xdrv.xd2a.pon)=0 v(xdrv.xd2a.ponl)=0 v(xdrv.xd2a.qp)={vmid0} v(xdrv.xd2a.qm)=0 v(xdrv.xd2a.qb)=0 v(xdrv.xd2a.gnl)={vmid0}
++ v(xdrv.xd2a.qn)=0 v(xdrv.xd2a.rm)=0
+.nodeset v(xdrv.xd2b.pp)=0 v(xdrv.xd2b.noff)={vmid0} v(xdrv.xd2b.pm)=0 v(xdrv.xd2b.pb)={vmid0} v(xdrv.xd2b.gp)=0 v(xdrv.xd2b.nn)={vmid0}
++ v(xdrv.xd2b.gpa)=0 v(xdrv.xd2b.nm1)=0 v(xdrv.xd2b.nm2)=0 v(xdrv.xd2b.gn)=0 v(xdrv.xd2b.nfm)={vmid0} v(xdrv.xd2b.gna)=0
++ v(xdrv.xd2b.pon)={vmid0} v(xdrv.xd2b.ponl)={vmid0} v(xdrv.xd2b.qp)=0 v(xdrv.xd2b.qm)=0 v(xdrv.xd2b.qb)={vmid0} v(xdrv.xd2b.gnl)=0
++ v(xdrv.xd2b.qn)={vmid0} v(xdrv.xd2b.rm)=0
+.endif
+.else
+.nodeset v(vmid)=0 v(vplus)=0
 .endif
 
 * load, full current only above 0.2 V

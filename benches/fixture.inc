@@ -1,9 +1,12 @@
 * kawa-boost system fixture
 
-* Without the tight charge tolerance the diodes on VDD stop the run with
-* "timestep too small" once the logic clock starts. The shunt keeps the
-* floating inner nodes of the kit cells defined.
-.option method=gear reltol=1e-4 chgtol=1e-15 rshunt=1e12
+* The kit's PSP models make one failed Newton solve fatal, so every run
+* keeps its steps short where the circuit switches: the grid puts 0.5 ns
+* breakpoints over the comparator decision after each CLK rising edge and
+* over the phase edges after each falling edge (doc/failures/numerics.rst).
+* The tight charge tolerance stays, because the Schottky diodes on VDD stop
+* runs without it. The shunt keeps floating inner nodes of kit cells defined.
+.option method=gear reltol=1e-3 chgtol=1e-15 rshunt=1e12
 
 * supply through 1 ohm, from supply_start up to vdd
 vsup vdd_src 0 pwl(0 {supply_start} {ramp} {vdd})
@@ -22,6 +25,8 @@ rref vref_src vref 10k
 ven en_unit 0 pwl(0 0 {t_en} 0 {t_en + 2n} 1)
 ben en_src 0 v = v(vdd_src) * v(en_unit)
 ren en_src en 1k
+
+.include benches/time_grid.inc
 
 xdut vdd 0 clk vref en vplus cal_done kawa_boost
 

@@ -49,7 +49,7 @@ def environment():
 def spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"]
     for name in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]:
         if not (osdi / name).exists():
             raise BenchError(f"kit model {osdi / name} is missing")
@@ -58,16 +58,20 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def from_template(template, env, settings=None, drop=(), replace=None):
+def from_template(template, env, settings=None, drop=(), replace=None, folder=None, libraries=()):
     """A project deck with the corner header and the signoff netlist in place of its cells.
 
     Each setting replaces the value of its name on the first .param line
     that sets it, and each replacement swaps the line that starts with its
-    key. A setting or replacement that finds no line is an error.
+    key. A setting or replacement that finds no line is an error. An
+    included file that names $ROOT is copied into folder with the project's
+    root in its place, because signoff substitutes $ROOT only in its own decks.
+    Libraries are included after the netlist.
     """
     lines = (ROOT / template).read_text().splitlines()
     title, body = lines[0], lines[1:]
     result = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    result += [f".include {library}" for library in libraries]
     pending = dict(settings or {})
     swaps = dict(replace or {})
     for line in body:
@@ -84,7 +88,7 @@ def from_template(template, env, settings=None, drop=(), replace=None):
             if not os.path.isabs(path):
                 if not (ROOT / path).exists():
                     raise BenchError(f"{template}: included file {path} is missing (run make)")
-                line = f".include {ROOT / path}"
+                line = f".include {rooted(ROOT / path, folder, template)}"
         if re.match(r"^\.param\s", line):
             for name in list(pending):
                 token = re.compile(rf"(?<![\w{{]){name}\s*=\s*(\{{[^}}]*\}}|\S+)")
@@ -96,6 +100,28 @@ def from_template(template, env, settings=None, drop=(), replace=None):
     if swaps:
         raise BenchError(f"{template}: no line starting {', '.join(swaps)}")
     return "\n".join(result) + "\n"
+
+
+def kit_cells():
+    """The kit's standard cells, which signoff adds only to its own decks."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    path = library / "spice" / "sg13g2_stdcell.spice"
+    if not path.exists():
+        raise BenchError(f"kit cells {path} are missing")
+    return path
+
+
+def rooted(path, folder, template):
+    """The include itself, or its copy in folder with $ROOT replaced."""
+    text = path.read_text(errors="replace")
+    if "$ROOT" not in text:
+        return path
+    if folder is None:
+        raise BenchError(f"{template}: {path.name} names $ROOT, and the deck has no run folder for its copy")
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / path.name
+    copy.write_text(text.replace("$ROOT", str(ROOT)))
+    return copy
 
 
 def own_deck(title, env, body):
@@ -202,25 +228,14 @@ echo "driver_vmid_pc = $&driver_vmid_pc"
 """
 
 DIVIDER_DECK = """
-.csparam tend=20u
-
-* V+ held at 3.0 V after a slow ramp
-vplus vplus 0 pwl(0 0 1u 3.0)
+* V+ at 3.0 V, ratio and current at the DC operating point
+vplus vplus 0 3.0
 xdut vplus 0 tap divider
 
 .control
-save v(tap) v(vplus) i(vplus)
-tran 10n $&tend 0 10n
-let t_now = 0
-let t_now = time[length(time) - 1]
-if t_now lt tend - 1n
-  echo "divider: transient stopped at $&t_now s, no figures"
-  quit 1
-end
-meas tran tap_level avg v(tap) from=15u to=$&tend
-meas tran divider_current avg i(vplus) from=15u to=$&tend
-let divider_ratio = tap_level/3.0
-let divider_unit_ohm = -3.0/(5*divider_current)
+op
+let divider_ratio = v(tap)/v(vplus)
+let divider_unit_ohm = -v(vplus)/(5*i(vplus))
 echo "divider_ratio = $&divider_ratio"
 echo "divider_unit_ohm = $&divider_unit_ohm"
 .endc
@@ -425,12 +440,16 @@ def fit_core(binary, folder, parameters, measured):
 # ---- bench -----------------------------------------------------------------------
 
 def regulation_post(run):
+    """The whole circuit's figures, or none where meas/regulation.py takes no record from the run."""
     command = [sys.executable, str(ROOT / "meas" / "regulation.py"), str(run.folder / "regulation.raw"),
-               "--iload", f"{COMPARE_LOAD}", "--limits", str(ROOT / "signoff" / "kawa_boost.limits.toml"),
+               "--log", str(run.folder / f"{run.name}.log"),
+               "--limits", str(ROOT / "signoff" / "kawa_boost.limits.toml"),
                "--corner", os.environ["SIGNOFF_CORNER"]]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0:
-        raise BenchError("whole circuit: meas/regulation.py failed\n" + result.stdout + result.stderr)
+        for line in (result.stdout + result.stderr).splitlines():
+            log(f"whole circuit: {line}")
+        return {}
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
@@ -479,8 +498,6 @@ def core_levels(cores, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
-    parser.add_argument("--blocks-only", action="store_true",
-                        help="fit and run the model without the whole-circuit run (prints no error)")
     args = parser.parse_args()
 
     env = environment()
@@ -491,20 +508,15 @@ def main():
             raise BenchError(f"{tool} is not on PATH")
 
     # start the whole circuit first, it takes longest
-    whole = None
-    workers = args.workers
-    if not args.blocks_only:
-        whole = Run("whole", from_template("benches/regulation.sp", env, {"iload": "50u"},
-                                           drop=("build/stress/pump.save", "build/stress/pump.ctl",
-                                                 "benches/code_trace.ctl")),
-                    folder, post=regulation_post)
-        whole.start()
-        workers = max(1, workers - 1)
+    whole = Run("whole", from_template("benches/regulation.sp", env, {"iload": "50u"},
+                                       drop=("build/stress/pump.save", "build/stress/pump.ctl",
+                                             "benches/code_trace.ctl"),
+                                       folder=folder / "whole", libraries=[kit_cells()]),
+                folder, post=regulation_post)
+    whole.start()
     try:
-        figures = blocks_and_model(env, folder, vdd, workers)
-        if whole is None:
-            log("no whole-circuit run, so no error figure")
-            return 0
+        # blocks, fit and model beside it, the model's figures first
+        figures = blocks_and_model(env, folder, vdd, max(1, args.workers - 1))
 
         # wait for the whole circuit
         log("waiting for the whole-circuit run")
@@ -512,10 +524,17 @@ def main():
         if not whole.finish():
             raise BenchError("whole circuit: no second start")
     finally:
-        if whole is not None and whole.process.poll() is None:
+        if whole.process.poll() is None:
             whole.process.kill()
             whole.process.wait()
 
+    # no error figure without a record
+    # A whole circuit that ran to its end but gave meas/regulation.py no record
+    # (V+ not settled, too few events) leaves error_mv unprinted, so its row
+    # fails unmeasured while the model's own rows are still judged.
+    if "vplus_mean" not in whole.figures:
+        log("whole circuit: no record, so no error_mv")
+        return 0
     (vplus_schematic,) = need(whole, "vplus_mean")
     print(f"vplus_schematic_v = {vplus_schematic:.6g}")
     for name in ["ripple_pp", "efficiency_pct"]:
@@ -608,6 +627,7 @@ def blocks_and_model(env, folder, vdd, workers):
     for name in ["vplus_model_v", "ripple_model_mv", "vmid_model_v", "supply_model_ua", "efficiency_model_pct",
                  "events_model_per_us", "trim_model_code"]:
         print(f"{name} = {figures[name]:.6g}")
+    sys.stdout.flush()
     return figures
 
 

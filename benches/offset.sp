@@ -13,9 +13,9 @@ kawa-boost comparator offset and calibration testbench
 .param t_en={t_cal + 60n}
 .csparam half={vdd / 2}
 
-* The whole-circuit options, with finer absolute tolerances for the decision
-* nodes. Looser steps stop runs at clock edges (doc/failures/numerics.rst).
-.option method=gear reltol=1e-4 chgtol=1e-15 abstol=1e-11 vntol=1e-5
+* The whole-circuit options and time-step grid, with finer absolute
+* tolerances for the decision nodes (doc/failures/numerics.rst).
+.option method=gear reltol=1e-3 chgtol=1e-15 abstol=1e-11 vntol=1e-5
 .csparam t_precal={t_precal}
 .csparam t_cal={t_cal}
 .csparam t_limit={t_limit}
@@ -23,7 +23,9 @@ kawa-boost comparator offset and calibration testbench
 
 * supply, clock, power-good and reference
 vsup vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 125n 2n 2n {0.5/fclk-2n} {1/fclk})
+.param clk_delay=125n
+vclk clk_src 0 pulse(0 {vdd} {clk_delay} 2n 2n {0.5/fclk-2n} {1/fclk})
+.include benches/time_grid.inc
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 0.5u 0 {0.5u + 2n} {vdd})
 ren en_src en 1k
@@ -92,7 +94,7 @@ let step_now = 0
 let t_edge = t_precal
 let checkpoint = t_edge - 2n
 stop when time > $&checkpoint
-tran 1n $&t_limit 0 1n
+tran 1n $&t_limit 0 10n
 while part lt 2
   if part eq 0
     let low = -16m

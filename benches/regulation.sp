@@ -5,16 +5,16 @@ kawa-boost regulation testbench
 .include cells/clkgen.spice
 .include cells/divider.spice
 .include cells/comparator.spice
-.include build/calsar.spice
+.include build/calsar_cosim.spice
 .include build/stress/pump.save
 
-* supply up from t = 0 with the pump at its running levels, EN mid-cycle,
-* the load on once CAL_DONE is high
+* supply up from t = 0, EN mid-cycle, the load on once CAL_DONE is high
 .param iload=50u supply_start={vdd} ramp=10n t_en=0.31u clk_delay=125n
-.param settle={iload > 0 ? 3u : 1u}
-.param events={iload > 0 ? 10 : 2}
-.param t_first={iload > 0 ? 10u : 20u} t_step=2u t_limit=120u
+.param settle={iload > 0 ? 3u : 0} settle_events={iload > 0 ? 0 : 2}
+.param events={iload > 0 ? 20 : 3}
+.param t_first={iload > 0 ? 14u : 40u} t_step={iload > 0 ? 2u : 4u} t_limit=150u
 .csparam settle={settle}
+.csparam settle_events={settle_events}
 .csparam events={events}
 .csparam t_first={t_first}
 .csparam t_step={t_step}
@@ -23,17 +23,19 @@ kawa-boost regulation testbench
 bload_level load_level 0 v = {iload} * min(1, max(0, (v(cal_done) - {0.25 * vdd}) / {0.5 * vdd}))
 .include benches/fixture.inc
 
-* pump at its running levels with P1 low, as the clock generator leaves reset
-* V+ starts just below the trip point, so one catch-up event follows CAL_DONE
-* and, without load, the window spans the whole skip period after it.
-.param vmid0={1.94 + (vdd - 1.08) * 4 / 3}
-.ic v(vplus)=2.99 v(xdut.vmid)={vmid0}
-.ic v(xdut.xcore.t1a)={vdd} v(xdut.xcore.t1b)={vmid0} v(xdut.xcore.t2a)={vmid0} v(xdut.xcore.t2b)=2.99
-.ic v(xdut.b1a)=0 v(xdut.b1b)={vdd} v(xdut.b2a)=0 v(xdut.b2b)={vmid0}
-.ic v(xdut.xcore.p1a)=0 v(xdut.xcore.p1b)={vdd}
+* pump held at its running levels until CAL_DONE
+* V+ is let go at the trip point, so without load the first event after
+* CAL_DONE starts a whole skip period.
+.param vmid_hold={1.94 + (vdd - 1.08) * 4 / 3} vplus_hold={5 * vref}
+.include benches/hold_start.inc
 
 .control
-* run in steps until the window after settling holds enough pump events
+* run in steps until the record after settling holds enough pump events
+* With load the record starts 3 us after CAL_DONE and holds 20 pumped
+* half-cycles. Without load the first event after CAL_DONE starts from the
+* held state and lifts VMID by about 0.13 V at slow, which the long skip
+* period after it keeps, so the record starts after the second event and
+* ends at the third event after that, which closes two whole skip periods.
 let checkpoint = t_first
 let enough = 0
 stop when time > $&checkpoint
@@ -46,12 +48,23 @@ while enough eq 0
     echo "regulation: transient stopped at $&t_now s, no figures"
     quit 1
   end
+  echo "regulation: at $&t_now s"
   let cal_done_at = -1
   meas tran cal_done_at when v(cal_done)=$&half rise=1
   if cal_done_at gt 0
     let t_settle = cal_done_at + settle
+    if settle_events gt 0
+      let settle_event = -1
+      meas tran settle_event when v(xdut.p1)=$&half cross=$&settle_events from=$&cal_done_at
+      let t_settle = t_now + 1
+      if settle_event gt 0
+        let t_settle = settle_event + period / 2
+      end
+    end
     let last_event = -1
-    meas tran last_event when v(xdut.p1)=$&half cross=$&events from=$&t_settle
+    if t_settle lt t_now
+      meas tran last_event when v(xdut.p1)=$&half cross=$&events from=$&t_settle
+    end
     let enough = last_event gt 0
   end
   if enough eq 0
@@ -68,6 +81,9 @@ end
 let stress_from = t_settle
 let cal_done_us = cal_done_at * 1e6
 echo "cal_done_us = $&cal_done_us"
+let record_from_us = t_settle * 1e6
+echo "record_from_us = $&record_from_us"
+echo "record_events = $&events"
 
 * waveforms for meas/regulation.py
 write regulation.raw v(vdd) v(vplus) v(xdut.vmid) i(vsup) i(vload_sense) v(cal_done) v(xdut.p1)

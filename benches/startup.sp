@@ -5,7 +5,7 @@ kawa-boost start-up testbench
 .include cells/clkgen.spice
 .include cells/divider.spice
 .include cells/comparator.spice
-.include build/calsar.spice
+.include build/calsar_cosim.spice
 .include build/stress/pump.save
 
 * supply ramp 10 us, EN mid-cycle at 12.06 us, 20 uA load
@@ -34,6 +34,7 @@ while settled eq 0
     echo "startup: transient stopped at $&t_now s, no figures"
     quit 1
   end
+  echo "startup: at $&t_now s"
   let window_start = t_now - 10u
   meas tran level_all avg v(vplus) from=$&window_start to=$&t_now
   let half_start = t_now - 5u

@@ -5,13 +5,13 @@ kawa-boost load-step testbench
 .include cells/clkgen.spice
 .include cells/divider.spice
 .include cells/comparator.spice
-.include build/calsar.spice
+.include build/calsar_cosim.spice
 .include build/stress/pump.save
 
-* supply up from t = 0 with the pump at its running levels, EN mid-cycle,
+* supply up from t = 0, EN mid-cycle,
 * calibration done by about 5 us, then 0 to 50 uA and back
 .param supply_start={vdd} ramp=10n t_en=0.31u clk_delay=125n
-.param step_up=7.06u step_down=12.06u t_stop=17u
+.param step_up=7.06u step_down=12.06u t_stop={step_down + 5u}
 .csparam step_up={step_up}
 .csparam step_down={step_down}
 .csparam t_stop={t_stop}
@@ -19,12 +19,9 @@ kawa-boost load-step testbench
 vload load_level 0 pwl(0 0 {step_up} 0 {step_up + 10n} 50u {step_down} 50u {step_down + 10n} 0)
 .include benches/fixture.inc
 
-* pump at its running levels with P1 low, as the clock generator leaves reset
-.param vmid0={1.94 + (vdd - 1.08) * 4 / 3}
-.ic v(vplus)=2.99 v(xdut.vmid)={vmid0}
-.ic v(xdut.xcore.t1a)={vdd} v(xdut.xcore.t1b)={vmid0} v(xdut.xcore.t2a)={vmid0} v(xdut.xcore.t2b)=2.99
-.ic v(xdut.b1a)=0 v(xdut.b1b)={vdd} v(xdut.b2a)=0 v(xdut.b2b)={vmid0}
-.ic v(xdut.xcore.p1a)=0 v(xdut.xcore.p1b)={vdd}
+* pump held at its running levels until CAL_DONE
+.param vmid_hold={1.94 + (vdd - 1.08) * 4 / 3} vplus_hold={5 * vref}
+.include benches/hold_start.inc
 
 .control
 tran 1n $&t_stop 0 10n

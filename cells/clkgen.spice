@@ -105,4 +105,28 @@ cwire_p2 P2 VSS 10f  $ wiring estimate
 cwire_p3 P3 VSS 10f  $ wiring estimate
 cwire_p4 P4 VSS 10f  $ wiring estimate
 
+* wiring estimates of the local nets, about 5 um each
+cwire_clkb clkb VSS 1f
+cwire_ckcb ckcb VSS 1f
+cwire_done_b done_b VSS 1f
+cwire_hold hold VSS 1f
+cwire_dl dl VSS 1f
+cwire_dlb dlb VSS 1f
+cwire_dlfb dlfb VSS 1f
+cwire_done_held done_held VSS 1f
+cwire_toggle_b toggle_b VSS 1f
+cwire_toggle toggle VSS 1f
+cwire_d d VSS 1f
+cwire_ma ma VSS 1f
+cwire_mab mab VSS 1f
+cwire_mafb mafb VSS 1f
+cwire_sl sl VSS 1f
+cwire_q q VSS 2f
+cwire_slfb slfb VSS 1f
+cwire_qb qb VSS 1f
+cwire_p1n p1n VSS 1f
+cwire_p2n p2n VSS 1f
+cwire_p3n p3n VSS 1f
+cwire_p4n p4n VSS 1f
+
 .ends clkgen

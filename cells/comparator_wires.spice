@@ -20,3 +20,27 @@ cwire_minus minus VSS 5f
 cwire_drain_plus drain_plus VSS 5f
 cwire_drain_minus drain_minus VSS 5f
 cwire_tail tail VSS 5f
+* gate and output nets inside the cell, about 5 um of route each
+cwire_ckc_low ckc_low VSS 1f
+cwire_ckc_mid ckc_mid VSS 1f
+cwire_ckc_late ckc_late VSS 1f
+cwire_cal_low cal_low VSS 2f
+cwire_track_inp track_inp VSS 1f
+cwire_track_inp_low track_inp_low VSS 1f
+cwire_track_ref track_ref VSS 1f
+cwire_track_ref_low track_ref_low VSS 1f
+cwire_track_minus track_minus VSS 1f
+cwire_track_minus_low track_minus_low VSS 1f
+cwire_out_plus out_plus VSS 1f
+cwire_out_minus out_minus VSS 1f
+cwire_win_plus win_plus VSS 1f
+cwire_win_minus win_minus VSS 1f
+cwire_dec_high dec_high VSS 1f
+cwire_dec_low dec_low VSS 1f
+* trim code complements, routed to the switch rows
+cwire_clear5 clear5 VSS 2f
+cwire_clear4 clear4 VSS 2f
+cwire_clear3 clear3 VSS 2f
+cwire_clear2 clear2 VSS 2f
+cwire_clear1 clear1 VSS 2f
+cwire_clear0 clear0 VSS 2f

@@ -147,36 +147,36 @@ runs repeated and varied. Nine findings followed, all serious.
    * - RV-1
      - Every whole-circuit transient stops with "timestep too small" at some
        corner, with every option set tried.
-     - Cause found: unlimited Newton iterates in the kit's PSP 103.6 reach
-       tens of volts, its gate current overflows to NaN, and ngspice neither
-       rejects the NaN nor restarts the OSDI devices from the last solution
-       (``doc/failures/numerics.rst``). The logic clock is held while EN is
-       low, which removed every stop before EN, and buffered. The fixture
-       uses the option set with the best record (gear, reltol 1e-4, chgtol
-       1e-15). No remedy is found.
-     - Every whole-circuit run in CI; the tables of variants and proxies in
+     - Superseded by LD-1 below: the logic in co-simulation, wire estimates
+       on every inner net of the comparator and clock generator, a
+       breakpoint grid after each CLK edge and held starting levels. The
+       logic clock stays held while EN is low, and buffered.
+     - Every whole-circuit run in CI; the table of variants in
        ``doc/failures/numerics.rst``.
    * - RV-2
      - Regulation, step and hold ran calsar in Icarus, whose shim cannot
        step back in time, through ideal bridges.
-     - calsar as its kit cells in every whole-circuit deck, with estimated
-       wire loads (1 fF a net plus 1 fF a pin). The offset deck keeps the
-       RTL and checks its code trace.
-     - The decks' includes; rows startup_search, regulation_search,
-       step_search, hold_search and offset_search.
+     - The long runs co-simulate the mapped gate netlist again (LD-1), but
+       kit input and output cells now stand at its boundary, so no bridge
+       drives an analog block. The logic as its kit cells is simulated in its
+       own calibration bench at every corner.
+     - Rows calibration_periods and calibration_search; rows
+       startup_search, regulation_search, step_search, hold_search and
+       offset_search.
    * - RV-3
      - The load ran from t = 0 while the pump waited for CAL_DONE, and the
        window opened on the recovery.
-     - The regulation and hold load switches on with CAL_DONE. The window
-       opens 3 us after CAL_DONE, and a window whose halves (split at a
-       pump event) differ by more than 5 mV in mean V+ gives no figure.
+     - The regulation and hold load switches on with CAL_DONE. The record
+       starts 3 us after CAL_DONE (LD-3), and a record whose halves (split
+       at a pump event) differ by more than 5 mV in mean V+ gives no figure.
      - Rows vplus_mean, ripple_pp, vplus_mismatch; ``meas/regulation.py``
        and its tests.
    * - RV-4
      - No-load runs ended before a whole skip period, and the supply started
        at 0 V under ``.ic`` running levels.
-     - Supply up from t = 0 with consistent states, V+ started at 2.99 V,
-       the run continues until the pump events that the window needs.
+     - Supply up from t = 0, VMID and V+ held at their running levels until
+       CAL_DONE, and the run continues to the third event of the settled
+       record (LD-4).
      - Rows iq_noload, vplus_mean and ripple_pp at no load.
    * - RV-5
      - The start-up deck could not report a start-up that ended after 40 us.
@@ -219,6 +219,91 @@ runs repeated and varied. Nine findings followed, all serious.
        hold other than two decisions (bits 5 to 2) or four (bits 1 and 0), a
        change after CAL_DONE. CKL is buffered for its 17 flip-flops.
      - Own rows on the count, 0 at every corner.
+
+Review of the landed design
+---------------------------
+
+The landed design was read again, as cells, benches, sign-off configuration,
+model, drawn comparator and documents, and its whole-circuit decks were rerun
+with the logic in co-simulation. Eight findings followed, all serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and its result now
+   * - LD-1
+     - The whole-circuit rows stood open as 'tool:', with a reason that
+       said ngspice accepts a NaN as converged, which it does not. One
+       failed Newton solve is fatal with the kit's OSDI models, and the
+       runs stopped at ss and tt.
+     - The logic runs as its gate netlist in Icarus behind kit input and
+       output cells. Every inner net of the comparator and the clock
+       generator has an estimated wire load. A grid of breakpoints 0.5 ns
+       apart covers 30 ns after each CLK rising edge and 8 ns after each
+       falling edge, with gear, reltol 1e-3 and chgtol 1e-15. The pump is
+       held at its running levels until CAL_DONE in place of ``.ic``. The
+       pending reasons say only what a run showed.
+     - Every whole-circuit run in CI: RESULT_LD1. The table of variants in
+       ``doc/failures/numerics.rst``.
+   * - LD-2
+     - The RTL in co-simulation never reset when EN was low from time zero
+       with the logic clock held, so every output stayed unknown.
+     - A wrapper (``benches/calsar_cosim.sv``) passes EN to the logic's
+       reset through 1 ps. The product's reset is unchanged.
+     - The Icarus reset test holds the wrapper in reset from time zero with
+       the clock stopped: row logic_reset, RESULT_LD2. Every whole-circuit
+       run prints its code trace: 0 invalid search steps and code 31 at
+       every corner.
+   * - LD-3
+     - Ripple and mean V+ came from the window whose ends matched within
+       1 mV, 4 of 10 events at typical and 50 uA.
+     - Mean V+ over the settled record from its first to its last pump
+       event, and ripple from the first event to the end. The record starts
+       3 us after CAL_DONE and holds at least 20 pump events with load. The
+       matched window serves only efficiency and supply current.
+     - Rows vplus_mean and ripple_pp at every corner and load:
+       RESULT_LD3.
+   * - LD-4
+     - The no-load runs ended after two events, so the fast corner gave no
+       figure.
+     - Without load the first event from the held state lifts VMID by about
+       0.13 V at slow, so the record starts after the second event and runs
+       to the third event after it, two whole skip periods. A record with
+       fewer events gives no figure.
+     - Rows vplus_mean and ripple_pp at 0 uA and iq_noload at typical:
+       RESULT_LD4.
+   * - LD-5
+     - offset_cal was reported met, but judged on the comparator schematic,
+       while the row is on the extracted comparator.
+     - offset_cal and its stretch row stand open in ``signoff/pending``
+       (offset_cal_extracted) until the decks simulate the drawn cell.
+       README and datasheet say so.
+     - Row offset_cal on the schematic: RESULT_LD5.
+   * - LD-6
+     - The trim fingers and their drain switches are too small for the
+       matching that the search needs, and the sweep mode of the comparator
+       bench does not measure what it names.
+     - Not fixed here. It is taken up with the compact redraw of the
+       comparator (``comparator_layout`` in ``signoff/pending``).
+     - None yet.
+   * - LD-7
+     - The drawn comparator is wire-bound: extracted, its decision takes 58
+       to 73 ns and its trim range at slow shrinks to -15.0 / +14.0 mV.
+     - Not fixed here. The cell is to be redrawn compact
+       (``comparator_layout`` in ``signoff/pending``).
+     - ``signoff/comparator.toml``, rows on the extracted cell.
+   * - LD-8
+     - The model's divider ratio was read 14 us after a 1 us ramp, and no
+       run showed that TAP takes no net charge from the clocked comparator.
+     - The ratio comes from a DC operating point. The bench tap_charge
+       measures the charge that TAP gives the comparator per clock period,
+       and ``doc/offset_budget.rst`` budgets the shift, which calibration
+       does not see.
+     - Rows model_error and tap_shift (printed): RESULT_LD8.
 
 State in CI run 6248478
 -----------------------

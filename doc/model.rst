@@ -128,8 +128,9 @@ Rails, load and divider
 Over each half period V+ falls by (Iload + Idiv) T/2 / CP, with
 Idiv = V+ / (5 Runit) for the divider of five equal rhigh units. The
 compensated divider passes V+ to TAP at once, and the model takes TAP as
-exactly V+ / 5. The divider's real ratio (0.19927 at typical) is part of the
-comparator's regulation offset below.
+exactly V+ / 5. At DC the divider's ratio is 0.2000 at typical, and what TAP
+loses against V+ / 5 in regulation is part of the comparator's regulation
+offset below.
 
 Comparator
 ~~~~~~~~~~
@@ -177,9 +178,11 @@ Parameters
 
 The ``model`` bench takes every parameter from block simulations of the
 transistors at the corner that it runs at, and writes them to ``model.params``
-in its run folder. ``model/typical.params`` is the file of the typical run,
-with the values below. The corner itself gives VDD (1.2 V), VREF (0.6 V), the
-clock (4 MHz) and the MIM factor (1.0).
+in its run folder. ``model/typical.params`` holds the values of an earlier
+typical run, listed below. The fit of the present bench lands elsewhere,
+because the core runs now start from held levels (see the results below).
+The corner itself gives VDD (1.2 V), VREF (0.6 V), the clock (4 MHz) and the
+MIM factor (1.0).
 
 =========================  ==========  ==================================================================
 Parameter                  Typical     Source (transistor simulation in the ``model`` bench)
@@ -189,7 +192,7 @@ stage2_switch_ohm          1,949 ohm   The same fit
 bottom_plate_ratio         0.0226      The same fit. It also holds the driver losses under the plate load
 stage1_reverse_pct         0.55 %      Core run at 100 uA, reverse charge of stage 1
 stage2_reverse_pct         0.13 %      Core run at 100 uA, reverse charge of stage 2
-divider_unit_ohm           612 kohm    Divider at V+ = 3.0 V, 3.0 V / (5 I)
+divider_unit_ohm           612 kohm    Divider at V+ = 3.0 V, DC operating point, 3.0 V / (5 I)
 comparator_offset_mv       0.608 mV    Comparator bench, trip between the pins at code 100000, less half an LSB
 comparator_lsb_mv          0.695 mV    Comparator bench, (trip at 111111 - trip at 000000) / 63, between the pins
 tap_offset_mv              -0.200 mV   Comparator bench with V+ / 5 - VREF source as input, at code 100000, less half an LSB
@@ -213,11 +216,20 @@ moves about the charge of an event in regulation at 50 uA with V+ near
 
 The comparator has two paths. While CAL is high both inputs sit on VREF, and
 the search sees the trip point between the pins. In regulation TAP comes from
-the divider behind 480 kohm and VREF from the system behind 10 kohm, and the
-divider ratio is 0.19927, not 0.2. Measured from V+ / 5 to the VREF source,
-the trip point at code 31 lies 0.85 mV lower than between the pins, which is
-4.2 mV on V+. The model takes each path from its own run, so it divides V+ by
-exactly 5.
+the divider behind 480 kohm and VREF from the system behind 10 kohm. Measured
+from V+ / 5 to the VREF source, the trip point at code 100000 lies 0.78 mV
+lower than between the pins (0.178 against 0.962 mV, in the run of the
+results below), which is 3.9 mV on V+.
+The model takes each path from its own run, so it divides V+ by exactly 5.
+
+The divider's ratio and unit resistance come from a DC operating point with
+V+ at 3.0 V. The rhigh bodies give the string a mode of about 5 us, and a
+transient read 14 us after a 1 us ramp gave 0.19927 in place of the 0.2000
+at DC (``doc/failures/model.rst``). The DC ratio and the TAP shift from the
+comparator's own sampling (0.059 mV at typical, ``doc/offset_budget.rst``)
+leave most of the 0.78 mV between the two paths unexplained. The comparator
+deck steps V+ through its own divider, and that difference stays in the
+model's regulation path.
 
 Model bench
 -----------
@@ -227,29 +239,45 @@ one run it:
 
 1. builds the model with Verilator in its run folder,
 2. starts the whole circuit at 50 uA (``benches/regulation.sp`` with its own
-   cells, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``),
+   cells, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and the kit's
+   standard cells),
 3. runs the block decks one at a time beside it: the two core runs, the
    comparator twice, the comparator noise, the clock generator, the drivers
    and the divider,
-4. fits the core parameters, writes ``model.params`` and runs the model at
-   50 uA,
-5. waits for the whole circuit and reads it with ``meas/regulation.py``.
+4. fits the core parameters, writes ``model.params``, runs the model at
+   50 uA and prints the model's own figures,
+5. waits for the whole circuit, reads it with ``meas/regulation.py`` and
+   prints the schematic figures and ``error_mv``.
 
-Each run has its own folder and its own ``.spiceinit`` (one thread). A core
-run that stops is tried again from two other start levels. Any other failed simulation, a missing figure or a failed model run
-ends the bench with a non-zero exit status and no ``error_mv``, and so does
-a whole-circuit run that stops with "timestep too small".
+Each run has its own folder and its own ``.spiceinit`` (one thread). The
+regulation deck co-simulates the calibration logic through
+``build/calsar_cosim.spice`` (``make build/calsar_cosim.spice``), whose
+``d_cosim`` model names ``$ROOT/build/calsar_cosim.vvp``. signoff replaces
+``$ROOT`` only in its own decks, so the bench writes a copy of that file with
+the project root in its place into the run folder ``whole`` and includes the
+copy. ``meas/regulation.py`` reads the record's start and its count of pump
+events from that run's log, ``whole/whole.log``.
 
-The bench takes about 23 minutes on two cores: the whole circuit about 22
-minutes on one, the block runs about 10 minutes on the other. With
-``--blocks-only`` it skips the whole circuit, runs the blocks two at a time
-in about 5 minutes and prints no ``error_mv``.
+A core run that stops is tried again from two other start levels. Any other
+failed simulation, a missing figure or a failed model run ends the bench with
+a non-zero exit status, and so does a whole-circuit run that stops with
+"timestep too small". signoff then judges no figure of the bench. A
+whole-circuit run that reaches its end, but from which ``meas/regulation.py``
+takes no record (V+ not settled, too few pump events), leaves ``error_mv``
+unprinted and the bench exits normally. Row ``model_error`` then fails as
+unmeasured, and the model's own rows are still judged. The planted divider
+fault is caught this way (``doc/failures/model.rst``).
+
+At typical the bench took 5.8 minutes on two cores (``signoff sim
+signoff/kawa_boost.toml model --corner tt``, 25 December 2026 at 22:27 UTC).
+The whole circuit took 349 s on one, and the block runs about 6 minutes on
+the other.
 
 ==================================  ===========  ==================================================
 Figure                              Source       Meaning
 ==================================  ===========  ==================================================
 the parameters above                transistors  Block runs, and the fit of the model to them
-divider_ratio                       transistors  TAP / V+ at 3.0 V, printed only
+divider_ratio                       transistors  TAP / V+ at 3.0 V, DC operating point, printed only
 core_fit_vmid_mv_51u (and 100u)     model        Model minus core run, VMID, in mV
 core_fit_vplus_mv_51u (and 100u)    model        Model minus core run, V+, in mV
 core_fit_supply_ua_51u (and 100u)   model        Model minus core run, supply current, in uA
@@ -266,9 +294,8 @@ efficiency_pct_schematic            transistors  Its efficiency
 error_mv                            both         vplus_model_v - vplus_schematic_v, in mV, signed
 ==================================  ===========  ==================================================
 
-The row ``model_error`` holds ``error_mv`` to 20 mV at typical. A second
-bench, ``model_fit``, runs the same command with ``--blocks-only`` at
-typical, and two rows hold the model's own figures to the specification's
+The row ``model_error`` holds ``error_mv`` to 20 mV at typical. Two rows
+hold the model's own figures of the same bench to the specification's
 limits: ``model_efficiency`` (``efficiency_model_pct``, at least 45 %) and
 ``model_vplus`` (``vplus_model_v``, 2.88 to 3.12 V). The planted fault
 ``divider_unit_short`` (every divider unit 8.64 um long in place of 864 um)
@@ -277,7 +304,34 @@ must fail ``model_efficiency``.
 Results at typical
 ~~~~~~~~~~~~~~~~~~
 
-The whole circuit at 50 uA gave a mean V+ of 2.9967 V, a ripple of 32.2 mV
+The figures below come from ``signoff sim signoff/kawa_boost.toml model
+--corner tt`` on 25 December 2026 at 22:27 UTC, with the calibration logic
+in co-simulation in the whole circuit (schematic) and the model fitted in
+the same run (model). The whole circuit at 50 uA gave a mean V+ of 2.9977 V,
+a ripple of 36.7 mV and an efficiency of 54.94 %, and CAL_DONE rose at
+4.75 us. The bench printed ``error_mv = 1.778``.
+
+================================  ==========  ==========
+Figure                            Model       Schematic
+================================  ==========  ==========
+Mean V+ at 50 uA                  2.9995 V    2.9977 V
+Ripple at 50 uA                   50.1 mV     36.7 mV
+Efficiency at 50 uA               55.34 %     54.94 %
+Trim code after calibration       31
+================================  ==========  ==========
+
+The fit gave 416 ohm, 1,574 ohm and a bottom-plate ratio of 0.0174, against
+471 ohm, 1,949 ohm and 0.0226 in ``model/typical.params``. The core runs
+start from VMID and V+ held until 100 ns before pumping, where they used to
+start from ``.ic`` 0.56 us before it, and the model now meets the 100 uA run
+within 5.2 mV (VMID), 9.7 mV (V+) and 0.5 uA, and the 51 uA run within
+13.6 mV, 51 mV and 4.8 uA. The 51 uA run gave a reverse charge of 2.84 %
+(stage 1) and 5.02 % (stage 2).
+
+Earlier runs
+~~~~~~~~~~~~
+
+With the logic as kit cells, the whole circuit at 50 uA gave a mean V+ of 2.9967 V, a ripple of 32.2 mV
 and an efficiency of 54.76 % (schematic). CAL_DONE rose at 4.75 us.
 
 ================================  ==========  ==========
@@ -305,10 +359,10 @@ plates end within 2 mV of VMID and V+), and a stage-2 top-plate capacitance,
 tried as a fitted share of the plate swing, came out at 0.4 % and changed
 nothing. Ripple figures from the model are therefore pessimistic.
 
-In the core fit the model meets the 100 uA run within 0.5 mV (VMID), 2.7 mV
-(V+) and 0.7 uA, and the 51 uA run within 9.4 mV, 52 mV and 1.2 uA. With V+
-at 3.83 V the model's stage 2 delivers more than the transistors do, which
-may be the same gap.
+In the core fit of those runs the model met the 100 uA run within 0.5 mV
+(VMID), 2.7 mV (V+) and 0.7 uA, and the 51 uA run within 9.4 mV, 52 mV and
+1.2 uA. With V+ at 3.83 V the model's stage 2 delivers more than the
+transistors do, which may be the same gap.
 
 Records
 -------

@@ -44,10 +44,9 @@ REGULATION_VECTORS = ["time", "v(vdd)", "v(vplus)", "v(xdut.vmid)", "v(cal_done)
 OFFSET_LIMIT_MV = 3.0
 OFFSET_STRETCH_MV = 1.5
 SKIP_LOAD = 50e-6
-SKIP_SPAN = 4e-6
 SKIP_MARGIN = 0.25e-6
 
-# Largest difference between a printed level and the same level taken from
+# Largest difference between a printed figure and the same figure taken from
 # the run's raw file, which catches a raw file left by another run.
 REGULATION_AGREE = 1e-3
 STARTUP_AGREE = 5e-3
@@ -308,33 +307,38 @@ def calibration_done(waves):
     return float(edges[0]) if len(edges) else None
 
 
-def skip_view(waves, iload):
-    """Window of whole skip periods as meas/regulation.py takes it, and a view into it.
+def skip_view(waves, record_from, record_events):
+    """Settled record of a regulation run as meas/regulation.py takes it, and a view of it.
 
-    Returns the window, the view span, and the mean and peak-to-peak V+ over
-    the whole window.
+    Returns the span from the first pump event at or after record_from to the
+    last event, the view, the mean V+ over the span and the peak-to-peak V+
+    from the first event to the end of the record.
     """
     time = waves["time"]
+    vplus = waves["v(vplus)"]
     half = 0.5 * float(np.median(waves["v(vdd)"]))
     done = calibration_done(waves)
     if done is None:
         raise DatasheetError("CAL_DONE never rose")
+    if record_from < done - regulation.CAL_DONE_SLACK:
+        raise DatasheetError(f"the record starts at {record_from * 1e6:.3f} us, before CAL_DONE "
+                             f"rises at {done * 1e6:.3f} us")
 
-    # take events after settling, as the regulation script does
-    settle = 3e-6 if iload > 0 else 1e-6
+    # find the span of whole periods
     events = crossings(time, waves["v(xdut.p1)"], half)
     try:
-        window = regulation.choose_window(events, np.interp(events, time, waves["v(vplus)"]),
-                                          np.interp(events, time, waves["v(xdut.vmid)"]),
-                                          done + settle, 1)
+        start, last, _ = regulation.record_span(events, record_from, record_events)
     except regulation.MeasureError as error:
         raise DatasheetError(str(error)) from None
+    if last <= start:
+        raise DatasheetError(f"one pump event only after {record_from * 1e6:.3f} us")
 
-    inside = (time >= window.start) & (time <= window.end)
-    mean = regulation.average(time, waves["v(vplus)"], window.start, window.end)
-    ripple = float(np.ptp(waves["v(vplus)"][inside]))
-    view = (window.start - SKIP_MARGIN, min(window.end, window.start + SKIP_SPAN) + SKIP_MARGIN)
-    return window, view, mean, ripple
+    # take the level over the span and the ripple to the end
+    mean = regulation.average(time, vplus, start, last)
+    tail = np.concatenate(([np.interp(start, time, vplus)], vplus[time > start]))
+    ripple = float(np.max(tail) - np.min(tail))
+    view = (max(float(time[0]), record_from - SKIP_MARGIN), float(time[-1]))
+    return (start, last), view, mean, ripple
 
 
 def corner_label(corner):
@@ -390,13 +394,26 @@ def plot_startup(run, corner, output):
 
 
 def plot_skip(run, corner, output):
+    log = run.folder / "run.log"
     path = run.folder / "regulation.raw"
+    try:
+        record_from, record_events = regulation.read_log(log)
+    except regulation.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    print(f"datasheet: {run.label} records from {record_from * 1e6:.4f} us, "
+          f"at least {record_events} pump events")
     waves = read_raw(path)
     need(waves, REGULATION_VECTORS, path)
-    window, view, mean, ripple = skip_view(waves, run.iload)
+    span, view, mean, ripple = skip_view(waves, record_from, record_events)
+
+    # check the printed figures against the waveform
     if abs(mean - run.figures["vplus_mean"]) > REGULATION_AGREE:
-        raise DatasheetError(f"{path}: V+ averages {mean:.4f} V over the window, the log "
-                             f"prints vplus_mean = {run.figures['vplus_mean']:.4f} V")
+        raise DatasheetError(f"{path}: V+ averages {mean:.4f} V over the settled record, "
+                             f"the log prints vplus_mean = {run.figures['vplus_mean']:.4f} V")
+    if abs(ripple - run.figures["ripple_pp"]) > REGULATION_AGREE:
+        raise DatasheetError(f"{path}: V+ spans {ripple * 1e3:.1f} mV p-p over the settled "
+                             f"record, the log prints ripple_pp = "
+                             f"{run.figures['ripple_pp'] * 1e3:.1f} mV")
 
     time = waves["time"]
     shown = (time >= view[0]) & (time <= view[1])
@@ -404,12 +421,14 @@ def plot_skip(run, corner, output):
                                           gridspec_kw={"height_ratios": [3, 1]})
     upper.plot(time[shown] * 1e6, waves["v(vplus)"][shown], linewidth=1, label="V+")
     upper.axhline(run.figures["vplus_mean"], color="0.4", linestyle="--", linewidth=0.8,
-                  label=f"mean {run.figures['vplus_mean']:.3f} V")
-    upper.axvspan(window.start * 1e6, min(window.end, view[1]) * 1e6, color="0.9", zorder=0)
+                  label="mean")
+    upper.axvspan(span[0] * 1e6, span[1] * 1e6, color="0.9", zorder=0,
+                  label="first to last pump event")
     upper.set_ylabel("V+ (V)")
     upper.set_title(f"Skip regulation, {corner_label(corner)}, {run.iload * 1e6:g} µA "
-                    f"(schematic)\nripple {run.figures['ripple_pp'] * 1e3:.1f} mV p-p "
-                    "over whole skip periods", fontsize=10)
+                    f"(schematic)\nmean {run.figures['vplus_mean']:.3f} V, ripple "
+                    f"{run.figures['ripple_pp'] * 1e3:.1f} mV p-p over the settled record",
+                    fontsize=10)
     upper.legend(fontsize=7, loc="upper right")
     upper.grid(alpha=0.3)
     lower.plot(time[shown] * 1e6, waves["v(xdut.p1)"][shown], linewidth=1, color="tab:red")

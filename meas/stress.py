@@ -202,6 +202,14 @@ def scripts(devices):
                 [f"abs({voltage(first)} - {voltage(second)})" for first, second in stress])
     control.append("let stress_ratio = stress_volts / vdd_nominal")
     control.append('echo "stress_ratio = $&stress_ratio"')
+
+    # Name the pairs within 1 % of the worst, so a miss points at its device
+    for first, second in stress:
+        control.append(f"let candidate = vecmax((abs({voltage(first)} - {voltage(second)})) * window"
+                       " - 1e9 * (1 - window))")
+        control.append("if candidate ge 0.99 * stress_volts")
+        control.append(f'  echo "stress: {first} to {second} reaches $&candidate V"')
+        control.append("end")
     if junctions:
         running_max(control, "forward_bias_max",
                     [f"{voltage(anode)} - {voltage(cathode)}" for anode, cathode in junctions])

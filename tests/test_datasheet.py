@@ -4,10 +4,12 @@ import struct
 import subprocess
 from pathlib import Path
 
+import matplotlib.pyplot as plt
 import numpy as np
 import pytest
 
 import datasheet
+from crossing import crossings
 from datasheet import DatasheetError, Run
 from rawfile import read_raw
 from test_regulation import skip_waves
@@ -15,7 +17,12 @@ from test_regulation import skip_waves
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
 CONFIG = "tests/cases/datasheet/datasheet.toml"
-EVENTS = [6e-6 + 1e-6 * k for k in range(10)]
+EVENTS = [6.2e-6 + 0.4e-6 * k for k in range(30)]
+
+# record of the tt 50 uA case, as its run.log gives it
+RECORD_FROM = 8.0005e-6
+RECORD_EVENTS = 20
+SKIP_RUN = Path("spec") / "regulation" / "tt_iload_5e-05"
 
 
 def write_raw(path, waves):
@@ -51,8 +58,29 @@ def tree(tmp_path, monkeypatch):
     return run
 
 
+@pytest.fixture
+def drawn(monkeypatch):
+    """Figures by file name, kept open in place of being saved."""
+    figures = {}
+
+    def keep(figure, path):
+        figures[path.name] = figure
+
+    monkeypatch.setattr(datasheet, "save", keep)
+    yield figures
+    for figure in figures.values():
+        plt.close(figure)
+
+
 def make(tree, output, *extra):
     return datasheet.main([str(tree), "--output", str(output), "--config", CONFIG, *extra])
+
+
+def edit_log(tree, old, new):
+    log = tree / SKIP_RUN / "run.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
 
 
 def png_size(path):
@@ -193,25 +221,65 @@ def test_series_leave_out_runs_without_figures(tree):
 # ---- Waveforms -------------------------------------------------------------
 
 def early_calibration():
-    """Sawtooth with CAL_DONE rising at 4.5 us, between two pump events."""
+    """Sawtooth with CAL_DONE rising at 4.5 us, before the first pump event."""
     waves = skip_waves(EVENTS, base=2.975)
     waves["v(cal_done)"] = 1.2 * (waves["time"] > 4.5e-6)
     return waves
 
 
-def test_skip_window_of_a_known_sawtooth():
-    window, view, mean, ripple = datasheet.skip_view(early_calibration(), 50e-6)
-    # 3 us of settling after CAL_DONE leave the events from 8 us on
-    assert window.start == pytest.approx(8e-6, abs=2e-9)
-    assert window.end == pytest.approx(15e-6, abs=2e-9)
-    assert view == pytest.approx((7.75e-6, 12.25e-6), abs=2e-9)
+def event_times(waves):
+    return crossings(waves["time"], waves["v(xdut.p1)"], 0.6)
+
+
+def test_skip_span_of_a_known_sawtooth():
+    span, view, mean, ripple = datasheet.skip_view(skip_waves(EVENTS, base=2.975),
+                                                   RECORD_FROM, RECORD_EVENTS)
+    # the first pump event after 8.0005 us is the one at 8.2 us
+    assert span == pytest.approx((8.2e-6, 17.8e-6), abs=2e-9)
+    assert view == pytest.approx((7.7505e-6, 20e-6), abs=2e-9)
     assert mean == pytest.approx(2.990, abs=2e-4)
     assert ripple == pytest.approx(0.030, abs=2e-4)
 
 
-def test_skip_window_without_load_settles_sooner():
-    window, _, _, _ = datasheet.skip_view(early_calibration(), 0.0)
-    assert window.start == pytest.approx(6e-6, abs=2e-9)
+def test_record_without_load_starts_at_calibration():
+    # without load the deck waits no longer than CAL_DONE
+    waves = early_calibration()
+    span, _, _, _ = datasheet.skip_view(waves, datasheet.calibration_done(waves), 3)
+    assert span[0] == pytest.approx(6.2e-6, abs=2e-9)
+
+
+def test_event_at_record_from_counts():
+    waves = skip_waves(EVENTS, base=2.975)
+    fourth = event_times(waves)[3]
+    span, _, _, _ = datasheet.skip_view(waves, fourth, RECORD_EVENTS)
+    assert span[0] == fourth
+    span, _, _, _ = datasheet.skip_view(waves, fourth + 1e-12, RECORD_EVENTS)
+    assert span[0] == event_times(waves)[4]
+
+
+def test_ripple_runs_to_the_end_of_the_record():
+    waves = skip_waves(EVENTS, base=2.975)
+    waves["v(vplus)"][waves["time"] > 18.5e-6] = 2.965
+    _, _, mean, ripple = datasheet.skip_view(waves, RECORD_FROM, RECORD_EVENTS)
+    assert mean == pytest.approx(2.990, abs=2e-4)
+    assert ripple == pytest.approx(0.040, abs=2e-4)
+
+
+def test_record_with_too_few_events_fails():
+    with pytest.raises(DatasheetError, match="25 pump events"):
+        datasheet.skip_view(skip_waves(EVENTS, base=2.975), RECORD_FROM, 26)
+
+
+def test_record_before_calibration_fails():
+    with pytest.raises(DatasheetError, match="before CAL_DONE"):
+        datasheet.skip_view(skip_waves(EVENTS, base=2.975), 4e-6, RECORD_EVENTS)
+
+
+def test_calibration_that_never_ends_fails():
+    waves = skip_waves(EVENTS, base=2.975)
+    waves["v(cal_done)"] = np.zeros_like(waves["time"])
+    with pytest.raises(DatasheetError, match="CAL_DONE never rose"):
+        datasheet.skip_view(waves, RECORD_FROM, RECORD_EVENTS)
 
 
 def test_calibration_done_is_the_rising_edge(tmp_path):
@@ -278,6 +346,44 @@ def test_whole_run_folder(tree, tmp_path):
     assert len(runs["finished"]) == 11
 
 
+def test_skip_plot_shades_the_settled_record(tree, tmp_path, drawn):
+    assert make(tree, tmp_path / "doc") == 0
+    upper = drawn["skip_regulation.png"].axes[0]
+    title = upper.get_title()
+    assert "mean 2.990 V, ripple 30.0 mV p-p over the settled record" in title
+    shade = upper.patches[0]
+    assert shade.get_x() == pytest.approx(8.2, abs=2e-3)
+    assert shade.get_x() + shade.get_width() == pytest.approx(17.8, abs=2e-3)
+
+
+def test_every_finished_startup_has_its_plot(tree, tmp_path):
+    folder = tree / "spec" / "startup" / "ss_1v08_0c"
+    shutil.copy(tree / "spec" / "startup" / "tt" / "run.log", folder / "run.log")
+    simulate_startup(folder)
+    output = tmp_path / "doc"
+    assert make(tree, output) == 0
+    summary = json.loads((output / "datasheet_figures.json").read_text())
+    for name in ["startup_tt.png", "startup_ss_1v08_0c.png"]:
+        assert png_size(output / name) == (600, 400)
+        assert name in summary["plots"]
+    assert summary["not_plotted"] == {"startup_ff_1v32_70c.png": "start-up run without figures"}
+
+
+def test_level_plot_draws_every_corner(tree, tmp_path, drawn):
+    assert make(tree, tmp_path / "doc") == 0
+    upper, lower = drawn["vplus_load.png"].axes
+    for axes in (upper, lower):
+        labels = [line.get_label() for line in axes.get_lines()
+                  if not line.get_label().startswith("_")]
+        assert labels == ["tt (1.2 V, 27 °C)", "ss_1v08_0c (1.08 V, 0 °C)",
+                          "ff_1v32_70c (1.32 V, 70 °C)"]
+    # the stopped slow run leaves a gap in both
+    assert list(upper.get_lines()[1].get_ydata()) == pytest.approx([2.96, np.nan, 2.94],
+                                                                   nan_ok=True)
+    assert list(lower.get_lines()[1].get_ydata()) == pytest.approx([15.0, np.nan, 28.0],
+                                                                   nan_ok=True)
+
+
 def test_missing_run_fails_unless_partial(tree, tmp_path, capsys):
     shutil.rmtree(tree / "spec" / "offset" / "ss_1v08_0c_sample_2")
     assert make(tree, tmp_path / "doc") == 1
@@ -323,6 +429,31 @@ def test_raw_without_a_vector_fails(tree, tmp_path, capsys):
     assert "v(xdut.p1)" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("dropped", [["record_from_us"], ["record_events"],
+                                     ["record_from_us", "record_events"]])
+def test_log_without_record_fails(tree, tmp_path, capsys, dropped):
+    log = tree / SKIP_RUN / "run.log"
+    lines = log.read_text().splitlines(keepends=True)
+    log.write_text("".join(line for line in lines if line.split(" =")[0] not in dropped))
+    assert make(tree, tmp_path / "doc") == 1
+    error = capsys.readouterr().err
+    assert f"{log}: no line {' or '.join(dropped)} = ..." in error
+    assert not (tmp_path / "doc" / "datasheet_figures.json").exists()
+
+
+def test_garbled_record_line_fails(tree, tmp_path, capsys):
+    edit_log(tree, "record_from_us = 8.0005", "record_from_us = 8.0.005")
+    assert make(tree, tmp_path / "doc") == 1
+    assert "cannot read record_from_us = 8.0.005" in capsys.readouterr().err
+
+
+def test_record_of_another_run_fails(tree, tmp_path, capsys):
+    # a record that starts after the last pump event of the raw file
+    edit_log(tree, "record_from_us = 8.0005", "record_from_us = 18.0005")
+    assert make(tree, tmp_path / "doc") == 1
+    assert "0 pump events" in capsys.readouterr().err
+
+
 def test_raw_of_another_run_fails(tree, tmp_path, capsys):
     # a printed level half that of the waveform
     log = tree / "spec" / "startup" / "tt" / "run.log"
@@ -334,6 +465,19 @@ def test_raw_of_another_run_fails(tree, tmp_path, capsys):
               skip_waves(EVENTS, base=2.985))
     assert make(tree, tmp_path / "doc") == 1
     assert "vplus_mean" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kick, passes", [(0.0305, True), (0.0295, True),
+                                          (0.0320, False), (0.0280, False)])
+def test_printed_ripple_against_the_waveform(tree, tmp_path, capsys, kick, passes):
+    # the same mean with a kick away from the printed 30 mV
+    write_raw(tree / SKIP_RUN / "regulation.raw",
+              skip_waves(EVENTS, kick=kick, base=2.990 - kick / 2))
+    if passes:
+        assert make(tree, tmp_path / "doc") == 0
+    else:
+        assert make(tree, tmp_path / "doc") == 1
+        assert "ripple_pp = 30.0 mV" in capsys.readouterr().err
 
 
 def test_run_record_label():

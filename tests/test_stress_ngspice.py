@@ -44,6 +44,7 @@ source probe.ctl
                             capture_output=True, text=True, timeout=120)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert "stress_ratio" in figures, result.stdout + result.stderr
+    run.named = re.findall(r"^stress: (\S+) to (\S+) reaches (\S+) V$", result.stdout, re.M)
     return float(figures["stress_ratio"]), float(figures["forward_bias_max"])
 
 
@@ -52,6 +53,9 @@ def test_largest_pair_is_drain_to_source(tmp_path):
     ratio, forward = run(tmp_path, "0 0 0.5u 3.0 0.6u 0 1u 0 2u 2.0 3u 0 4u 0")
     assert ratio == pytest.approx(2.0 / 1.2, rel=2e-3)
     assert forward == pytest.approx(0.8, abs=2e-3)
+    # the worst pair is named, and only pairs near it
+    assert [(first, second) for first, second, _ in run.named] == [("0", "sig")], run.named
+    assert all(float(volts) >= 0.99 * 2.0 for _, _, volts in run.named)
 
 
 def test_largest_pair_is_drain_to_supply(tmp_path):

@@ -41,6 +41,14 @@ is the PSP convergence problem of ``doc/failures/numerics.rst``. Each core
 run of the model bench now has two more starts (10 mV lower, then the core
 bench's own levels), tried in turn, and the bench fails if all three stop.
 
+The core bench has since replaced its ``.ic`` start with levels held through
+100 ohm until 100 ns before pumping and a first guess for every inner node
+of the drivers. Its operating point then converged without gmin or source
+stepping at tt, ss_1v08_0c and ff_1v32_70c, in the start-up case too, and in
+both core runs of the ``model`` bench (``signoff sim`` of ``core`` and of
+``model``, 25 December 2026, schematic). The other starts stay for stops
+during the transient.
+
 Trip point taken between the comparator pins
 --------------------------------------------
 
@@ -77,8 +85,40 @@ The fault now planted is a divider whose units are typed 8.64 um long in
 place of 864 um. It moves the fitted divider unit from 612 kohm to 6.2 kohm,
 and the model at typical then gives 18.4 % efficiency and 2.656 V at 50 uA,
 so rows ``model_efficiency`` and ``model_vplus`` both fail, while the correct
-circuit gives 54.56 % and 2.999 V (``signoff sim`` of ``model_fit`` on
-25 December 2026).
+circuit gives 54.56 % and 2.999 V (``signoff sim`` of the former
+blocks-only bench ``model_fit`` on 25 December 2026).
+
+Planted divider fault with the whole circuit in the same bench
+--------------------------------------------------------------
+
+Once the blocks-only bench was merged into ``model``, the divider fault was
+planted again in a copy of the project (``patch -p1``, ``make all``, then
+``signoff sim signoff/kawa_boost.toml model --corner tt``, 25 December 2026,
+model and schematic). The fit gave a divider unit of 6.20 kohm, and the model
+printed 18.71 % efficiency and 2.671 V at 50 uA before the whole circuit
+ended. The whole circuit ran to its end, but with about 100 uA more on V+ the
+pump did not hold it, and V+ fell by 48.3 mV between the two halves of the
+record, so ``meas/regulation.py`` took no record. The bench then exited with
+a non-zero status, and signoff judged none of its figures, which is no
+catch.
+
+A record that ``meas/regulation.py`` refuses is a finding about the circuit
+and not a failed simulation, so the bench now prints no ``error_mv`` in that
+case and exits normally. Row ``model_error`` then fails as unmeasured, and
+the model's own rows are judged. In the same copy the bench exited normally,
+and ``model_efficiency`` (18.71 % against at least 45 %) and ``model_vplus``
+(2.671 V against 2.88 to 3.12 V) both failed. A whole-circuit run that
+ngspice stops still ends the bench with a non-zero status.
+
+Divider ratio read during the body-capacitance mode
+---------------------------------------------------
+
+The divider deck of the model bench ramped V+ to 3.0 V in 1 us and averaged
+TAP from 15 to 20 us. The rhigh bodies leave the string a mode of about
+5 us, so TAP had not settled there. On the netlist of the ``model`` run at
+typical (25 December 2026, schematic), that deck gave a ratio of 0.199268 and
+a unit of 612.03 kohm, and a DC operating point of the same netlist gives
+0.199999 and 612.08 kohm. The deck now takes both from the operating point.
 
 Planted fault aimed at the core bench
 -------------------------------------

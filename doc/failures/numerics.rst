@@ -2,52 +2,47 @@ Whole-circuit simulation: design failures
 =========================================
 
 Every figure below comes from the schematic, in ngspice 45 with one thread a
-run, the kit as installed (PSP 103.6 compiled for OSDI). Runs marked
+run and the kit as installed (PSP 103.6 compiled for OSDI). Runs marked
 *diagnosis* used a copy of a model or of a kit cell to find a cause; they
-give no figure of the design, and the project never uses such a copy.
+give no figure of the design, and the project never uses such a copy. Unless
+a line names a CI run, the runs were made with ``signoff sim`` on 25 December
+2026, in copies of the project that differ only in the setting named, with
+seven to nine runs sharing eight cores, so each time in seconds per simulated
+microsecond is the time of one core.
 
-Whole-circuit runs stop with "timestep too small"
--------------------------------------------------
+Whole-circuit runs stopped with "timestep too small"
+----------------------------------------------------
 
 Cause
 ~~~~~
 
-The stop is a Newton failure that ngspice cannot recover from. It happens in
-four steps:
+One failed Newton solve is fatal with the kit's MOS models. After a time step
+fails to converge, ngspice cuts the step by eight and tries again, but it does
+not restore ``CKTrhsOld``, which still holds the last failed iterate. The
+built-in devices take their first iterate at the new point from their
+predicted states, whereas OSDI devices such as the kit's PSP evaluate at
+``CKTrhsOld`` in every mode, so every retry starts from the failed iterate
+and fails again until the step is below its minimum. This was read in the
+ngspice-45 sources (``src/maths/ni/niiter.c``,
+``src/spicelib/analysis/dctran.c``, ``src/osdi/osdiload.c``). ngspice's
+convergence test rejects a NaN solution, so a NaN is never accepted as
+converged. PSP 103.6 has no voltage limiting (no ``$limit`` in its Verilog-A),
+which makes a failed Newton solve likely where a large step crosses a fast
+edge.
 
-1. At a clock edge, one Newton iteration of a time step throws the nodes of
-   a CMOS stage tens of volts away. The kit's PSP 103.6 has no voltage
-   limiting (no ``$limit`` anywhere in its Verilog-A), so nothing holds an
-   iterate near the last solution, as the built-in MOS models of ngspice do.
-2. At such a bias the gate tunnelling current of PSP overflows. In a
-   diagnosis build of the kit's own Verilog-A that prints each evaluation,
-   ``Igcs`` reached 1e47 to 1e97 A with gate voltages of 2.7 to 80 kV, and
-   the next solution was NaN.
-3. A NaN passes ngspice's node convergence test, because every comparison
-   with NaN is false, so the NaN solution is accepted as converged.
-4. After a failed step ngspice halves the step by eight and tries again, but
-   the OSDI devices take their voltages from ``CKTrhsOld``, which still holds
-   the diverged or NaN iterate, while the built-in devices start from their
-   predicted states. Every retry therefore fails, and the step falls below
-   its minimum. The transient iteration limit is at least 100 in this
-   version, so a diverging solve has time to reach the overflow.
+The element that ngspice names (``douter`` of a stage-1 isolation box, or
+node ``vdd``) is only the first element in its lists that fails its test. It
+carries no information about the cause. The time of the stop does: the first
+failed solve sat at one of three places in the clock period.
 
-The element that ngspice names (``douter`` of the stage-1 isolation box, or
-node ``vdd``) is only the first element or node in its lists that fails its
-test once everything is NaN. It carries no information about the cause.
+- 0.8 to 1 ns after a CLK edge, where the clock buffers and the logic's kit
+  flip-flops switch.
+- 8 to 17 ns after a CLK rising edge, in the comparator's regeneration.
+- About 50 ns after a falling edge while the pump runs every half-cycle at
+  slow, where the assist pair of the stage-2 drivers turns on.
 
-The first divergence is in the calibration logic's kit flip-flops, both
-while they are clocked and after CAL_DONE while they only hold the code. A
-flip-flop's slave latch and a floating node of a transistor stack swing to
--26 V (ss, 13.38 us) or -10 V (tt, 14.13 us). A plain chain of 60 kit
-inverters during the supply ramp diverges the same way at VDD = 0.5 V.
-
-The kit model also reads a variable that it never assigns: ``Vdsat_lim`` in
-the accumulation branch of the gate-channel current. Normal operation never
-reaches that branch, only diverged iterates do.
-
-Evidence
-~~~~~~~~
+Evidence from the logic as kit cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each line below is 30 runs: the three corners, ten phases of the clock, VDD
 ramped in 1 us, EN at 2.06 us, 8 us simulated. The proxies are 1 or 17 kit
@@ -143,93 +138,150 @@ inverters. A run counts as failed when it stops before 8 us.
      - 11
      -
 
-So only a time step small against every switching transient keeps the
-iterates near the solution, and no option set tried makes that certain. The
-tight set (gear, reltol 1e-4, chgtol 1e-15) has the best record on the
-clocked proxies and is the setting of ``benches/fixture.inc``.
+With the logic as its kit cells the tight set (gear, reltol 1e-4, chgtol
+1e-15) had the best record on the clocked proxies, but the whole-circuit runs
+still stopped at every corner, and each run took 80 to 120 s a simulated
+microsecond (CI runs 0f41013 and 6248478).
 
-Whole-circuit variants
-~~~~~~~~~~~~~~~~~~~~~~
+Fix
+~~~
 
-Start-up deck with the 10 us ramp and EN at 12.06 us, simulated to 40 us
-unless a line says otherwise. The rows marked *before* are the first cut,
-with the logic clock running while EN was low.
+Five changes together make every whole-circuit run finish:
+
+1. The calibration logic runs as its gate netlist in Icarus through
+   ``d_cosim`` (``build/calsar_cosim.spice``), behind kit input and output
+   cells, in every long run. Its transistors are proven in a short deck of
+   their own (``benches/calibration.sp``).
+2. Every inner net of the comparator and the clock generator has an estimated
+   wire load, which the schematics owed anyway. Without them a 1 ns grid
+   (variant H below) stopped three runs of twelve in the comparator's
+   regeneration, and with them (variant W) the same three runs finished.
+3. A grid of breakpoints, 0.5 ns apart, covers 0 to 30 ns after each CLK
+   rising edge and 0 to 8 ns after each falling edge
+   (``benches/time_grid.inc``, written by ``benches/time_grid.py``). After
+   each breakpoint ngspice restarts with a step of a tenth of the spacing, so
+   no step inside the windows exceeds about 0.2 ns.
+4. The options are gear with reltol 1e-3 and chgtol 1e-15. The tight charge
+   tolerance stays: without it (variants E, I and J) runs stopped even on the
+   grid. The calibration deck keeps reltol 1e-4 for its kit flip-flops.
+5. The regulation, step, hold and calibration decks no longer start the pump
+   from ``.ic``. The bench pulls VMID and V+ to their running levels through
+   100 ohm until CAL_DONE rises (``benches/hold_start.inc``), so every node
+   starts from an operating point of its own. With ``.ic`` the operating point
+   failed at fast and in five of eight hold samples.
+
+Variants
+~~~~~~~~
+
+The earlier measurements, made on commit 6337424 with the logic in Icarus and
+the fixture's tight set: the start-ups at tt and ff finished with a 10 ns
+maximum step (3.018 V in 30.25 us, 3.016 V in 26.0 us) at about 13 s a
+simulated microsecond, three runs sharing the cores; at ss the start-up
+stopped at 19.50 us (10 ns) and 20.50 us (1 ns), and finished with 0.25 ns
+(3.011 V in 37.75 us, about 30 s a microsecond). The table below continues
+from there. Grid windows are given as the span after the rising edge and the
+span after the falling edge.
 
 .. list-table::
    :header-rows: 1
+   :widths: 8 34 22 22 14
 
    * - Variant
-     - tt
-     - ss_1v08_0c
-     - ff_1v32_70c
-   * - *before*, defaults
-     - 12.13 us
-     - 8.38 us
-     - 11.63 us
-   * - *before*, gear, reltol 1e-3
-     - 13.00 us
-     - 6.88 us
-     - 11.38 us
-   * - *before*, 100 pF on VDD inside the bench
-     - 12.63 us
-     - 6.38 us
-     - 11.88 us
-   * - logic clock gated by a plain NAND with EN (reset and clock edge together)
-     - 12.38 us
-     - 12.25 us
-     - 12.13 us
-   * - logic clock gated through the CLK-high latch and buffered, defaults
-     - 12.63 us
-     - 12.13 us
-     - 12.63 us
-   * - the same, tight set
-     - finished
-     - 17.63 us
-     - finished
-   * - the same, tight set, committed deck (checkpoints, code trace, load sense)
-     - 15.38 us
-     - 13.38 us
-     - see ``doc/bench_times.rst``
-   * - the same, comparator decoupling in four MIM units (CI run 0f41013)
-     - 13.38 us
-     - 12.50 us
-     - finished, settled at 40 us
-   * - the same, 1 us ramp, truncation control off, fixed 1 ns step
-     - 1.56 us
-     - 2.63 us
-     - 2.50 us
+     - Setting
+     - Deck, corner
+     - Result
+     - s per us
+   * - base
+     - tight set, 10 ns maximum step, no grid
+     - startup tt
+     - stopped 35.89 us
+     -
+   * - A
+     - tight set, 0.25 ns maximum step
+     - startup ss; regulation ss 50 uA
+     - both finished (3.0112 V in 37.75 us; 2.9927 V)
+     - 36; 41
+   * - B
+     - tight set, grid 0.5 ns over 25 and 8 ns
+     - startup ss; regulation ss 50 uA, ff 0 uA
+     - all finished (3.0117 V in 37.75 us; 2.9922 V)
+     - 24; 29, 19
+   * - C
+     - tight set, grid 1 ns over 25 and 8 ns
+     - startup ss; regulation ss 50 uA
+     - both finished, the same figures as B
+     - 22; 27
+   * - D
+     - gear, reltol 1e-3, chgtol 1e-15, grid 0.5 ns over 5 and 5 ns
+     - regulation ss 50 uA
+     - stopped 3.889 us, 14.5 ns after a rising edge
+     -
+   * - E
+     - gear, reltol 1e-3, grid 0.5 ns over 5 and 5 ns
+     - regulation ss 50 uA
+     - stopped 6.386 us, 10.9 ns after a rising edge
+     -
+   * - F
+     - trap, reltol 1e-3, grid 0.5 ns over 5 and 5 ns
+     - regulation ss 50 uA
+     - stopped 2.383 us, 8.5 ns after a rising edge
+     -
+   * - G
+     - tight set, grid 0.5 ns over 5 and 5 ns
+     - regulation ss 50 uA
+     - stopped 10.392 us, 17 ns after a rising edge
+     -
+   * - H
+     - gear, reltol 1e-3, chgtol 1e-15, grid 1 ns over 30 and 8 ns
+     - the whole set (stopped at its third failure); regulation ss 50 uA and
+       ff 0 uA alone
+     - regulation tt 25 and 50 uA and startup ff stopped (15.5, 15.5 and
+       16.6 ns after a rising edge); ss 50 uA and ff 0 uA finished
+     - 13; 9.5
+   * - I
+     - gear, reltol 1e-3, grid 1 ns over 30 and 8 ns
+     - regulation ss 50 uA, ff 0 uA; startup ss
+     - ss 50 uA finished; ff 0 uA stopped 4.891 us (16 ns after a rising
+       edge); startup stopped 23.13 us (1 ns after a rising edge)
+     - 10
+   * - J
+     - gear, reltol 1e-3, grid 0.5 ns over 30 and 8 ns
+     - regulation ss 50 uA
+     - stopped 15.04 us, 43 ns after a falling edge
+     -
+   * - H2
+     - as H, grid 0.5 ns
+     - the whole set, 26 runs
+     - 25 finished; startup ss stopped 26.80 us, 51 ns after a falling edge
+     - 12 to 17
+   * - W
+     - as H, with the wire loads of the comparator and clock generator
+     - regulation tt 25 and 50 uA, startup ff (H's three stops), then the
+       whole set
+     - the three finished; in the whole set regulation ff 0 uA stopped at
+       6.392 us, 17.4 ns after a rising edge
+     - 9 to 12
+   * - final
+     - as H2, with the wire loads
+     - the whole set, 29 runs
+     - RESULT_FINAL
+     - COST_FINAL
+   * - calibration
+     - kit-cell logic, tight set, 0.25 ns maximum step
+     - calibration tt, ss, ff
+     - all finished, CAL_DONE after 17.77 periods, code 31, 0 invalid steps
+     - about 130
+   * - calibration
+     - kit-cell logic, tight set, grid 0.5 ns over 30 and 8 ns
+     - calibration tt, ss, ff
+     - all finished, the same figures
+     - about 70
 
-With the tight set, the regulation deck (supply up from t = 0) stopped at
-2.75 us and the step deck at 1.13 us, both at tt and during calibration.
-After the comparator's decoupling capacitor was split into four units, CI run
-0f41013 gave a different sample of the same process: the regulation runs at
-tt and 50 uA and at ff with every load finished, tt at 0 and 25 uA stopped
-at 13.64 and 6.89 us, and every ss run stopped before 7 us. Of the step runs
-only tt finished, and of the eight hold samples at ss only the first. Two
-runs (step at ff and hold sample 6) stopped at their initial point, in the
-operating point with the pump held at its running levels by ``.ic``.
-Holding the logic clock while EN is low removed every stop before EN, since
-nothing else switches during the ramp. Each stop after EN is one sample of a
-chaotic process: any change of the netlist, even a zero-volt current probe,
-moves it.
-
-The energy balance (``doc/energy.rst``) shows this directly. The regulation
-run at typical and 50 uA finishes as it stands. With 0 V current probes in
-series with block supply pins, run by hand on 25 December 2026, one probe
-set of the eight run to their end finished (the core's VDD pin). Five
-stopped between 0.88 and 9.39 us. Two with a probe on the drivers' VMID pin,
-one of them with probes inside the core as well, stopped at their operating
-point. Every set with that probe failed dynamic and true gmin stepping,
-which the same deck without probes passes.
-
-What stands
-~~~~~~~~~~~
-
-No remedy is found. The rows that rest on the whole-circuit decks stand in
-``signoff/pending`` with reasons that start with 'tool:' and name the model
-and the stop. The kit's later PSP release (103.8.2) changes the forward body
-bias limit of the surface potential for convergence, but it is not on this
-machine, and the project uses the kit as installed.
+Variant B and C keep the tight relative tolerance, under which the
+truncation control already takes small steps through every edge, and finished
+every run they were given, at twice the cost of the final setting. The final
+setting keeps the looser relative tolerance and makes the steps small only
+where a stop was seen.
 
 Core start-up over 64 us
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,19 +292,6 @@ ss_1v08_0c, it stopped at 64.3 us, on an isolation diode of stage 1
 (``signoff sim`` on 25 December 2026, schematic). With 128 half-cycles it
 finishes at every corner, so row core_startup judges V+ after 32 us of
 pumping.
-
-Whole-circuit runs too slow for CI
-----------------------------------
-
-With the tight set, device evaluation takes 88% of the run time: about
-22 ms a Newton iteration for some 1,300 PSP devices, about 10 iterations a
-time point, and 30% of the time points rejected. The circuit takes 400 to
-600 time points a microsecond during the ramp, 1,700 during calibration,
-2,700 while pumping and 1,500 to 1,700 in skip regulation, so 80 to 120 s a
-simulated microsecond with eight runs sharing eight cores. In skip
-regulation two thirds of the points fall in the 5 ns after each CLK edge.
-The locked rows at their corners, loads and samples need about 360 us of
-whole-circuit simulation, about 600 core-minutes, where CI has about 200.
 
 Logic clock gated by EN
 -----------------------

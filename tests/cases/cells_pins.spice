@@ -2,3 +2,5 @@
 .ends
 .subckt sg13g2_nand2_1 Y A B VDD VSS
 .ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends

@@ -107,6 +107,37 @@ offset runs still use its schematic (`doc/layout.rst`, `signoff/pending`).
 The block benches also ran at the crossings of the ranges, outside CI
 (`doc/crossings.rst`).
 
+## Whole-circuit simulation
+
+The start-up, regulation, load-step and hold benches simulate every analog
+block as transistors. The calibration logic runs there in co-simulation: its
+mapped gate netlist (`build/calsar_gates.v`, from Yosys) runs in Icarus
+Verilog on the kit's own cell models through ngspice's `d_cosim`. The gate
+netlist is used rather than the RTL, because it is what the kit cells
+implement, and Icarus runs it as it is. Icarus warns that it cannot model the
+cells' `ifnone` timing paths, which carry zero delays in the kit's models.
+
+Kit cells stand at the boundary as transistors: one `sg13g2_buf_1` loads each
+of CKL, EN and DEC and drives each trim bit, CAL and CAL_DONE, and each of
+these nets carries the rest of the gate netlist's pin and wire load
+(`build/calsar_cosim.spice`, written by `flow/cosim_netlist.py`). No bridge
+drives an analog block. A wrapper (`benches/calsar_cosim.sv`) passes EN to the
+logic's reset through 1 ps, because Icarus sees no edge on a reset that is low
+from time zero while the logic clock is held. The product's reset is
+unchanged. The calibration logic as its 74 kit cells is simulated in its own
+short bench (`benches/calibration.sp`) at every corner, from EN to 1 us after
+CAL_DONE. The long runs leave out the logic's leakage, about 12 nA at typical
+by the kit's Liberty.
+
+The kit's MOS models make one failed Newton solve fatal in ngspice, so the
+benches keep the time step short where the circuit switches: a grid of
+breakpoints 0.5 ns apart covers 30 ns after each CLK rising edge and 8 ns
+after each falling edge (`benches/time_grid.inc`), with gear integration,
+reltol 1e-3 and chgtol 1e-15. The regulation, step and hold benches hold VMID
+and V+ at their running levels through 100 ohm until CAL_DONE, in place of
+initial conditions. `doc/failures/numerics.rst` has the cause and the
+variants that were measured.
+
 ## Stability and start-up
 
 The design has no linear feedback amplifier. The only loop is the skip
@@ -133,7 +164,7 @@ that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its RTL for co-simulation, writes the stress probes of the pump (`build/stress/`), draws the comparator (`build/layout/comparator.gds`) and writes the comparator schematic with its wire estimates (`build/comparator_estimated.spice`). |
+| `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its gate netlist on the kit's cell models for co-simulation (`build/calsar_cosim.vvp`, with its boundary `build/calsar_cosim.spice`) and its RTL for the offset bench, writes the stress probes of the pump (`build/stress/`), draws the comparator (`build/layout/comparator.gds`) and writes the comparator schematic with its wire estimates (`build/comparator_estimated.spice`). |
 | `make run` | Simulates the whole regulator at typical: start-up, then regulation at 50 uA. |
 | `make test` | The test command. Runs `signoff run` on every configuration in `signoff/`, measures the kit rules LU.b and wide-metal spacing on the drawn comparator (`make kit_rules`), then runs the unit tests with pytest. |
 | `make model` | Builds the real-number regulator model and the logic's self-checking testbench with Verilator (`doc/model.rst`). |
