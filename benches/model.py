@@ -112,15 +112,31 @@ def kit_cells():
 
 
 def rooted(path, folder, template):
-    """The include itself, or its copy in folder with $ROOT replaced."""
+    """The include itself, or its copy in folder with each $ROOT path made a link beside it.
+
+    ngspice lowercases the strings of a model card, such as the Icarus
+    program of d_cosim, so an absolute path with capitals is not found. The
+    copy names a lowercase link in the run folder instead, relative to it.
+    """
     text = path.read_text(errors="replace")
     if "$ROOT" not in text:
         return path
     if folder is None:
         raise BenchError(f"{template}: {path.name} names $ROOT, and the deck has no run folder for its copy")
     folder.mkdir(parents=True, exist_ok=True)
+
+    def link(match):
+        target = ROOT / match.group(1)
+        if not target.exists():
+            raise BenchError(f"{template}: {path.name} names {target}, which is missing (run make)")
+        alias = folder / ("root_" + re.sub(r"[^a-z0-9_.]", "_", target.name.lower()))
+        if alias.is_symlink() or alias.exists():
+            alias.unlink()
+        alias.symlink_to(target)
+        return f"./{alias.name}"
+
     copy = folder / path.name
-    copy.write_text(text.replace("$ROOT", str(ROOT)))
+    copy.write_text(re.sub(r"\$ROOT/([^\s\"\]]+)", link, text))
     return copy
 
 

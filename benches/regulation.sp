@@ -13,6 +13,7 @@ kawa-boost regulation testbench
 .param settle={iload > 0 ? 3u : 0} settle_events={iload > 0 ? 0 : 2}
 .param events={iload > 0 ? 20 : 3}
 .param t_first={iload > 0 ? 14u : 40u} t_step={iload > 0 ? 2u : 4u} t_limit=150u
+.csparam t_en={t_en}
 .csparam settle={settle}
 .csparam settle_events={settle_events}
 .csparam events={events}
@@ -51,6 +52,10 @@ while enough eq 0
   echo "regulation: at $&t_now s"
   let cal_done_at = -1
   meas tran cal_done_at when v(cal_done)=$&half rise=1
+  if (cal_done_at lt 0) and (t_now gt t_en + 40 * period + 1u)
+    echo "regulation: CAL_DONE not high 40 CLK periods after EN, no figures"
+    quit 1
+  end
   if cal_done_at gt 0
     let t_settle = cal_done_at + settle
     if settle_events gt 0

@@ -55,18 +55,29 @@ def project(tmp_path, include_text):
     (tmp_path / "build" / "logic.spice").write_text(include_text)
 
 
-def test_root_replaced_in_copy(tmp_path, monkeypatch):
+def test_root_replaced_by_a_lowercase_link(tmp_path, monkeypatch):
     print("progress: $ROOT in an include")
-    project(tmp_path, '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic.vvp"]\n')
+    project(tmp_path, '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/Logic.vvp"]\n')
+    (tmp_path / "build" / "Logic.vvp").write_text("program")
     monkeypatch.setattr(model, "ROOT", tmp_path)
-    run_folder = tmp_path / "run" / "whole"
+    run_folder = tmp_path / "Run" / "whole"
     deck = model.from_template("benches/deck.sp", environment(tmp_path, tmp_path / "cells.spice"),
                                {"iload": "50u"}, folder=run_folder)
     copy = run_folder / "logic.spice"
     assert f".include {copy}" in deck.splitlines()
-    assert f'sim_args=["{tmp_path}/build/logic.vvp"]' in copy.read_text()
+    # ngspice lowercases model strings, so the copy names a lowercase link beside it
+    assert 'sim_args=["./root_logic.vvp"]' in copy.read_text()
+    assert (run_folder / "root_logic.vvp").resolve() == tmp_path / "build" / "Logic.vvp"
     assert "$ROOT" not in copy.read_text()
     assert ".param iload=50u" in deck.splitlines()
+
+
+def test_root_naming_a_missing_file(tmp_path, monkeypatch):
+    project(tmp_path, 'sim_args=["$ROOT/build/logic.vvp"]\n')
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(model.BenchError):
+        model.from_template("benches/deck.sp", environment(tmp_path, tmp_path / "cells.spice"),
+                            folder=tmp_path / "run")
 
 
 def test_plain_include_not_copied(tmp_path, monkeypatch):
