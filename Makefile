@@ -61,9 +61,20 @@ build/stress/pump.ctl: $(BLOCKS) build/calsar.spice meas/stress.py
 	    --nets "$(TOP_NETS)" --blocks doubler_core,lsdrv --output build/stress/pump
 
 # whole regulator at typical
+# signoff sim judges every row of a bench at the conditions given here, so a
+# row meant for another load (iq_noload at 50 uA) reads as missed. The target
+# fails only when a run gives no figures; make test judges the rows.
 run: all
-	signoff sim signoff/kawa_boost.toml startup --corner tt
-	signoff sim signoff/kawa_boost.toml regulation --corner tt --at iload=50e-6
+	@mkdir -p build/run
+	-signoff sim signoff/kawa_boost.toml startup --corner tt --out build/run/startup \
+	    | tee build/run/startup.log
+	-signoff sim signoff/kawa_boost.toml regulation --corner tt --at iload=50e-6 \
+	    --out build/run/regulation | tee build/run/regulation.log
+	@grep -q '^startup tt: .*vplus_final=' build/run/startup.log \
+	    || { echo "run: the start-up gave no figures"; exit 1; }
+	@grep -q '^regulation tt .*vplus_mean=' build/run/regulation.log \
+	    || { echo "run: the regulation run gave no figures"; exit 1; }
+	@echo "run: start-up and regulation at tt finished; figures above"
 
 # every sign-off configuration, then the unit tests
 test: all

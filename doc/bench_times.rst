@@ -1,77 +1,76 @@
-Seconds per simulated microsecond
-=================================
+Bench times
+===========
 
-Measured on this machine with ngspice 45, one thread a run, schematic
-netlists, calsar as its kit cells in the whole-circuit decks, and the
-options of ``benches/fixture.inc`` (gear, reltol 1e-4, chgtol 1e-15,
-rshunt 1e12) unless a line says otherwise. Eight to ten runs shared the
-eight cores, as they do in CI.
+The table gives the wall time of each bench in CI run d1df53f on eight cores,
+from the start of each run to its last log line, summed over the runs of the
+bench. Eight runs shared the eight cores most of the time, one ngspice thread
+each, so a run's wall time is close to the core time it took. The
+whole-circuit benches run the logic in co-simulation with the breakpoint grid
+of ``benches/time_grid.inc`` (``doc/failures/numerics.rst``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, span
-     - Corner
-     - Wall time
-     - s per us
-     - Time points per us
-   * - startup, 0 to 40 us (ramp, calibration, pumping, regulation at 20 uA)
-     - tt
-     - 4,416 s
-     - 110
-     - 410 in the ramp, 1,710 calibrating, 2,720 pumping, 1,730 regulating
-   * - startup, 0 to 40 us
-     - ff_1v32_70c
-     - 3,989 s
-     - 100
-     - 450, 1,680, 2,650, 1,480
-   * - calibration only, 0.56 to 3 us after a 0.3 us ramp
-     - tt
-     - 350 s for 3 us
-     - 117
-     - 1,000 accepted, 420 rejected; 88% of the time in device evaluation
-   * - offset, 9.75 us by bisection (comparator, clock generator and
-       divider, logic as RTL), one sample without mismatch, two runs
-       sharing the cores
-     - ss_1v08_0c
-     - 121 s
-     - 12.4
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Longest run
+     - Simulated per run
+   * - regulation
+     - 9
+     - 106
+     - 1,579 s (ss, 0 uA)
+     - 16 to 124 us
+   * - offset
+     - 40
+     - 52
+     - 94 s
+     - about 10 us, comparator, clock generator and divider
+   * - hold
+     - 8
+     - 48
+     - 1,014 s
+     - 16 us
+   * - startup
+     - 3
+     - 36
+     - 891 s (ss)
+     - 40 to 55 us
+   * - calibration
+     - 3
+     - 22
+     - 451 s
+     - 5.8 us, logic as kit cells
+   * - step
+     - 3
+     - 14
+     - 277 s
+     - 17 us
+   * - model
+     - 1
+     - 7
+     - 402 s
+     - the whole circuit for 20 us beside the block runs, two ngspice runs at a time, so about twice the minutes of one core
+   * - core, comparator, comparator_noise, tap_charge
+     - 13
+     - 18
      -
-   * - offset, 19.5 us of staircases as before, same conditions
-     - ss_1v08_0c
-     - 201 s
-     - 10.3
-     -
-   * - 17 kit flip-flops and inverters, 8 us (numerics proxy)
-     - all three
-     - 36 s with ngspice's defaults, 75 s with the fixture's options
+     - block benches
+   * - flow, calsar, calsar_reset
+     - 3
+     - 2
      -
      -
 
-A start-up that settles by 30 us therefore costs about 50 minutes of one
-core, and the locked rows at their corners, loads and samples need about 360
-simulated microseconds of the whole circuit, about 600 core-minutes. The
-whole-circuit decks stop with "timestep too small" long before that
-(``doc/failures/numerics.rst``), so the time that CI spends on them is what
-``.ci/run`` prints last.
+Without load the regulation runs are the longest, because two whole skip
+periods after the settling events need 124 us at ss (skip periods of 27 to
+40 us) and 116 us at tt. The whole-circuit runs take 11 to 17 s of one core a
+simulated microsecond, about 350 time points per clock period, of which the
+grid forces about 300.
 
-In CI run 0f41013 the two configurations took 96 minutes on eight cores.
-The drawn comparator's configuration (DRC, LVS, extraction, the comparator
-bench at three corners and the layout fault) took about 5 minutes. In the
-whole-circuit set, 16 of the 23 runs stopped with "timestep too small", most
-of them early, and the last run that ended normally (the step at typical)
-ended 53 minutes after the start. One hold sample, stopped at its initial
-point, looped until its 60-minute limit and set the total. The whole sign-off
-is therefore still well above the 200 core-minutes it should take, and above
-the 30 minutes that CI aims at, whenever the whole-circuit runs go far.
-
-In CI run 6248478 the whole ``.ci/run`` took 62 minutes on eight cores. The
-models configuration's rows took 53 minutes (3,191 s), and its three planted
-faults 3.5 minutes. The ``model`` bench ran for 18 minutes on two cores (its
-whole-circuit run at typical and 50 uA on one, the block runs on the other),
-``model_fit`` for about 5 minutes, the stock flow of the calibration logic
-for about 80 s and the logic testbench for about 15 s. The same run on the
-machine that lands the project took 77 minutes for the commit before the
-model and the flow were added, so that machine is slower than this one, and
-the sign-off is still above the 200 core-minutes and the 30 minutes that it
-should take.
+The whole ``.ci/run`` took 51 minutes of wall time and 326
+core-minutes (user time), against the 200 core-minutes that it should stay
+near, so that it lands within 120 minutes on a machine with two cores. It
+does not yet. The offset bench's 40 samples and the no-load regulation runs
+take a third of it together, and ``signoff/pending`` lists the overrun
+(ci_core_minutes).

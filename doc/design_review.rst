@@ -247,7 +247,9 @@ with the logic in co-simulation. Eight findings followed, all serious.
        falling edge, with gear, reltol 1e-3 and chgtol 1e-15. The pump is
        held at its running levels until CAL_DONE in place of ``.ic``. The
        pending reasons say only what a run showed.
-     - Every whole-circuit run in CI: RESULT_LD1. The table of variants in
+     - Every whole-circuit run in CI finished: 3 start-ups, 9 regulation
+       runs, 3 load steps, 8 hold samples, 3 calibrations with the logic as
+       kit cells, and the model bench's own run. The table of variants in
        ``doc/failures/numerics.rst``.
    * - LD-2
      - The RTL in co-simulation never reset when EN was low from time zero
@@ -255,7 +257,7 @@ with the logic in co-simulation. Eight findings followed, all serious.
      - A wrapper (``benches/calsar_cosim.sv``) passes EN to the logic's
        reset through 1 ps. The product's reset is unchanged.
      - The Icarus reset test holds the wrapper in reset from time zero with
-       the clock stopped: row logic_reset, RESULT_LD2. Every whole-circuit
+       the clock stopped: row logic_reset, 0 unknown outputs in 46 checks. Every whole-circuit
        run prints its code trace: 0 invalid search steps and code 31 at
        every corner.
    * - LD-3
@@ -266,7 +268,7 @@ with the logic in co-simulation. Eight findings followed, all serious.
        3 us after CAL_DONE and holds at least 20 pump events with load. The
        matched window serves only efficiency and supply current.
      - Rows vplus_mean and ripple_pp at every corner and load:
-       RESULT_LD3.
+       mean 2.992 to 3.013 V, ripple at most 41.9 mV (ff, 50 uA), met.
    * - LD-4
      - The no-load runs ended after two events, so the fast corner gave no
        figure.
@@ -275,14 +277,14 @@ with the logic in co-simulation. Eight findings followed, all serious.
        to the third event after it, two whole skip periods. A record with
        fewer events gives no figure.
      - Rows vplus_mean and ripple_pp at 0 uA and iq_noload at typical:
-       RESULT_LD4.
+       3.009 to 3.013 V, 21.5 to 34.2 mV, and 6.53 uA at typical, met.
    * - LD-5
      - offset_cal was reported met, but judged on the comparator schematic,
        while the row is on the extracted comparator.
      - offset_cal and its stretch row stand open in ``signoff/pending``
        (offset_cal_extracted) until the decks simulate the drawn cell.
        README and datasheet say so.
-     - Row offset_cal on the schematic: RESULT_LD5.
+     - Row offset_cal on the schematic: 40 of 40 within 3 mV, worst -1.31 mV.
    * - LD-6
      - The trim fingers and their drain switches are too small for the
        matching that the search needs, and the sweep mode of the comparator
@@ -303,37 +305,42 @@ with the logic in co-simulation. Eight findings followed, all serious.
        measures the charge that TAP gives the comparator per clock period,
        and ``doc/offset_budget.rst`` budgets the shift, which calibration
        does not see.
-     - Rows model_error and tap_shift (printed): RESULT_LD8.
+     - Rows model_error and tap_shift (printed): 1.78 mV (model 2.9995 V, transistors 2.9977 V, divider ratio 0.2000 at DC); TAP shift +0.059 to +0.065 mV at TAP.
 
-State in CI run 6248478
+State in CI run d1df53f
 -----------------------
 
-Figures from the schematic unless a line says extracted or model.
+Figures from the schematic unless a line says extracted or model. Every
+whole-circuit run of the run finished.
 
-- DR-1: core_headroom 3.355 V and core_overdrive 0.188 V at slow, met. Rows
-  vplus_mean and vplus_mismatch at slow gave no value (every slow regulation
-  run and seven of eight hold samples stopped), open.
-- DR-2: stress_ratio 1.83 to 1.87 and forward bias 0.255 to 0.268 V where
-  the regulation runs finished (typical 50 uA, fast at every load); the
-  start-up at fast gave 1.84 and 0.343 V. The other runs stopped, open.
-- DR-3 and DR-9: efficiency 54.8 % at typical and 50 uA, met (stretch 55 %
-  missed). The energy balance (``doc/energy.rst``) explains it to within
-  0.55 % of the input.
-- DR-4 and R2-1: startup_forward_bias 0.343 V at fast; typical and slow
-  stopped, open. The core alone starts from the supply ramp at every corner
-  (row core_startup, 2.910, 3.533 and 4.013 V).
-- DR-5: logic_reset 0 unknown outputs and logic_bench 0 failures in 2,771
-  checks (EN at 16 phases of CLK, two on its edges, and dropped during the
-  search), met. Every whole-circuit run that calibrated held code 31 (hold
-  sample 1: 35) with no invalid search step.
-- DR-6: the CI run took 62 minutes on eight cores (``doc/bench_times.rst``).
-- DR-7: offset_cal 40 of 40 samples within 3 mV at slow (worst -1.34 mV),
-  met; offset before calibration sigma 2.58 mV.
-- DR-8: comparator LSB 0.576, 0.695 and 0.891 mV at slow, typical and fast,
-  range -17.9 / +18.4 mV at slow, met. Extracted: LSB 0.461 to 0.704 mV,
+- DR-1: core_headroom 3.360 V and core_overdrive 0.189 V at slow, met.
+  vplus_mean at slow 2.992 to 3.009 V and vplus_mismatch 2.980 to 2.996 V
+  over eight samples, met.
+- DR-2: stress_ratio 1.809 to 1.929 over every corner and load (1.929 at
+  slow without load), forward bias 0.224 to 0.278 V, met. The start-up gave
+  1.843 to 1.920 and 0.344 to 0.375 V, met. The load-step bench, which no row
+  judges, prints 2.05 at slow (``doc/failures/lsdrv.rst``).
+- DR-3 and DR-9: efficiency 54.94 % at typical and 50 uA, met (stretch 55 %
+  missed).
+- DR-4 and R2-1: startup_forward_bias 0.344 to 0.375 V, met. The core alone
+  starts from the supply ramp at every corner (row core_startup, 2.910, 3.533
+  and 4.013 V).
+- DR-5: logic_reset 0 unknown outputs in 46 checks and logic_bench 0
+  failures in 2,771 checks, met. Every whole-circuit run held code 31 (hold
+  samples 20 to 35) with no invalid search step, and the logic as kit cells
+  calibrated in 17.77 CLK periods at every corner.
+- DR-6: the CI run took 51 minutes on eight cores and 326
+  core-minutes (``doc/bench_times.rst``), above the 200 that it should stay
+  near (``signoff/pending``, ci_core_minutes).
+- DR-7: offset_cal 40 of 40 samples within 3 mV at slow (worst -1.31 mV) on
+  the comparator schematic; offset before calibration sigma 2.59 mV. Open
+  until judged on the extracted comparator (LD-5).
+- DR-8: comparator LSB 0.589, 0.721 and 0.913 mV at slow, typical and fast,
+  range -18.32 / +18.77 mV at slow, met. Extracted: LSB 0.461 to 0.704 mV,
   met, but decision 58 to 73 ns and range -15.0 / +14.0 mV at slow, so the
   drawn cell is not used in the whole-circuit runs yet (``signoff/pending``).
-- R2-2: core_reverse_charge 2.1, 5.3 and 8.7 % at slow, typical and fast, met.
-- RV-1: not solved. 16 of the 23 whole-circuit runs stopped, two of them at
-  the initial point. The model bench's own whole-circuit run at typical and
-  50 uA finished (model_error 2.6 mV, model and schematic).
+- R2-2: core_reverse_charge 2.13, 5.42 and 8.79 % at slow, typical and fast,
+  met.
+- RV-1 and LD-1: solved. All 26 whole-circuit runs (3 start-ups, 9
+  regulation, 3 load steps, 8 hold samples, 3 calibrations) and the model
+  bench's own whole-circuit run finished.

@@ -309,7 +309,9 @@ The figures below come from ``signoff sim signoff/kawa_boost.toml model
 in co-simulation in the whole circuit (schematic) and the model fitted in
 the same run (model). The whole circuit at 50 uA gave a mean V+ of 2.9977 V,
 a ripple of 36.7 mV and an efficiency of 54.94 %, and CAL_DONE rose at
-4.75 us. The bench printed ``error_mv = 1.778``.
+4.75 us. The bench printed ``error_mv = 1.778``, and printed the same
+figures in CI run d1df53f, where the planted divider fault took
+``model_efficiency`` to 18.7 % and was caught.
 
 ================================  ==========  ==========
 Figure                            Model       Schematic

@@ -28,8 +28,9 @@ simulates it, at ss_1v08_0c. The runs are:
   --corner ss_1v08_0c``, 25 December 2026 at 22:33 UTC.
 * (B) ``signoff sim signoff/kawa_boost.toml tap_charge --corner ss_1v08_0c``,
   25 December 2026 at 22:35 UTC.
-* (C) ``signoff run`` in CI run 6248478, the offset bench with 40 mismatch
-  samples at ss_1v08_0c (``doc/results.rst``).
+* (C) ``signoff run`` in CI run d1df53f, the offset bench with 40 mismatch
+  samples at ss_1v08_0c (``doc/results.rst``). Runs A and B gave the same
+  figures in that CI run.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +40,7 @@ simulates it, at ss_1v08_0c. The runs are:
      - Run
      - Seen by calibration
    * - Offset before calibration, one sigma
-     - 2.58 mV
+     - 2.59 mV
      - C
      - yes, removed within the trim range
    * - Trim range at slow (codes 000000 and 111111)
@@ -72,14 +73,14 @@ simulates it, at ss_1v08_0c. The runs are:
      - no
 
 The trim range covers the offsets before calibration with room to spare. It
-reaches 7.1 sigma on the low side and 7.3 sigma on the high side.
+reaches 7.1 sigma on the low side and 7.2 sigma on the high side.
 
 After calibration the three terms that calibration does not remove add up,
 taken linearly and with noise at three sigma, to 0.294 + 1.16 + 0.067 =
 1.52 mV, half of the 3 mV that the specification allows. Noise takes the
-largest share. The offset bench (run C) found calibrated offsets of -1.34 to
-+0.81 mV in its 40 samples, wider than half an LSB. With its worst sample in
-place of the search residual, the sum is 1.34 + 1.16 + 0.067 = 2.57 mV, still
+largest share. The offset bench (run C) found calibrated offsets of -1.31 to
++0.71 mV in its 40 samples, wider than half an LSB. With its worst sample in
+place of the search residual, the sum is 1.31 + 1.16 + 0.067 = 2.54 mV, still
 within 3 mV. That bench is noiseless and reads the trip point at the pins, so
 neither the noise nor the TAP shift is in its figures.
 

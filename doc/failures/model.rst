@@ -130,3 +130,16 @@ and its start-up run at 37.6 us (``signoff sim`` on 25 December 2026,
 schematic), so the row failed without a measurement. The fault was dropped,
 and the comparator fault ``msb_group_half``, which the comparator bench
 measures (-12.9 / +13.3 mV range at slow), took its place.
+
+Co-simulated logic not found from a path with capitals
+------------------------------------------------------
+
+In the first CI run of the co-simulated benches the model bench's own
+whole-circuit run never calibrated, and ran to its 150 us limit. ngspice
+lowercases the strings of a model card, so the Icarus program that the bench
+named by its absolute path (``/work/ci.otbV/...``) was not found, and
+``d_cosim`` went on with no inputs and no outputs after a warning. signoff's
+own decks name the program by a lowercase link in the run folder, so only
+the model bench, which writes its decks itself, met this. It now links the
+program into its run folder under a lowercase name and names the link, and
+the regulation deck quits once CAL_DONE is 40 CLK periods late.

@@ -38,8 +38,9 @@ failed solve sat at one of three places in the clock period.
 - 0.8 to 1 ns after a CLK edge, where the clock buffers and the logic's kit
   flip-flops switch.
 - 8 to 17 ns after a CLK rising edge, in the comparator's regeneration.
-- About 50 ns after a falling edge while the pump runs every half-cycle at
-  slow, where the assist pair of the stage-2 drivers turns on.
+- 43 to 51 ns after a falling edge in a pumped half-cycle at
+  slow, about when the assist pair of the stage-2 drivers turns on. This was
+  seen in variants J and H2 below.
 
 Evidence from the logic as kit cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -263,9 +264,10 @@ span after the falling edge.
      - 9 to 12
    * - final
      - as H2, with the wire loads
-     - the whole set, 29 runs
-     - RESULT_FINAL
-     - COST_FINAL
+     - the whole set, 26 runs, twice, and in CI run d1df53f
+     - all finished, with 0 invalid search steps; without load the record
+       now starts after the second event (``doc/failures/lsdrv.rst``)
+     - 11 to 17
    * - calibration
      - kit-cell logic, tight set, 0.25 ns maximum step
      - calibration tt, ss, ff

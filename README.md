@@ -49,53 +49,56 @@ the comparator offset.
 
 ## Results
 
-Figures from CI run 6248478 (`.ci/run` on a clean clone of commit 6248478,
-62 minutes on eight cores). Every figure comes from the schematic with
-estimated wire loads, except the rows marked extracted, which come from the
-drawn comparator in `signoff/comparator.toml`, and those marked model. A row
-marked open stands in `signoff/pending` with its reason. Corners: tt is
+Figures from CI run d1df53f (`.ci/run` on a clean clone of commit d1df53f
+with an empty HOME, 51 minutes on eight cores). Every figure comes
+from the schematic with estimated wire loads, except the rows marked
+extracted, which come from the drawn comparator in `signoff/comparator.toml`,
+and those marked model. Every whole-circuit run finished at every corner. A
+row marked open stands in `signoff/pending` with its reason. Corners: tt is
 1.2 V, 27 C; ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast
-MOS, MIM 1.1x. "Stopped" means that ngspice stopped the run with "timestep
-too small" (`doc/failures/numerics.rst`), so it gave no figure. The
-datasheet is `doc/datasheet.md`.
+MOS, MIM 1.1x. Where a row holds at several corners, the figure nearest its
+limit is given with its corner. The datasheet is `doc/datasheet.md`.
 
 | Row | Limit | Measured | Corner | Source | State |
 |---|---|---|---|---|---|
-| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | stopped at 13.4 us | tt | schematic, calsar as kit cells | open (tool) |
-| function: the same at every corner | 2.88 to 3.12 V | 3.016 V at ff; tt and ss stopped (13.4, 12.5 us) | all | schematic | open (tool) |
-| startup_us | at most 100 us | 26.0 us at ff; tt and ss stopped | all | schematic | open (tool) |
-| stress_ratio_startup | at most 2.0 | 1.84 at ff; tt and ss stopped | all | schematic | open (tool) |
-| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 2.997 V at tt 50 uA; 3.008 and 2.999 V at ff 25 and 50 uA; ff 0 uA gave one skip period only; the five tt and ss runs at 0 and 25 uA, and ss 50 uA, stopped | all | schematic | open (tool) |
-| ripple_pp | at most 100 mV | 32.2 mV at tt 50 uA; 37.6 and 30.9 mV at ff 25 and 50 uA | tt, ff | schematic | open (tool) |
-| stress_ratio | at most 2.0 | 1.87 at tt 50 uA; 1.83 to 1.84 at ff | tt, ff | schematic | open (tool) |
-| efficiency, 50 uA | at least 45% | 54.8% | tt | schematic | met |
-| efficiency_stretch | at least 55% | 54.8% | tt | schematic | stretch, missed |
-| iq_noload | at most 12 uA | stopped at 13.6 us, before its third pump event; the model gives 5.80 uA | tt | schematic; model | open (tool) |
-| offset_cal, 40 samples | at least 39 of 40 within 3 mV | 40 of 40, worst -1.34 mV | ss | schematic, calsar as RTL | met |
-| offset_cal_stretch | 39 of 40 within 1.5 mV | 40 of 40 | ss | schematic | stretch, met |
-| offset_precal (printed) | | sigma 2.58 mV | ss | schematic | printed |
-| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.989 V in sample 1; seven samples stopped, one of them at its initial point | ss | schematic | open (tool) |
-| step | 2.88 to 3.12 V | 2.985 to 3.015 V at tt; ss stopped at 4.5 us, ff at its initial point | all | schematic | open (tool) |
-| model_error | at most 20 mV | 2.6 mV (model 2.9994 V, transistors 2.9967 V) | tt | model and schematic | met |
+| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | 3.018 V | tt | schematic | met |
+| function: the same at every corner | 2.88 to 3.12 V | 3.012 V (ss), 3.018 V (tt), 3.016 V (ff) | all | schematic | met |
+| startup_us | at most 100 us | 37.75 us | ss | schematic | met |
+| stress_ratio_startup | at most 2.0 | 1.920 | ss | schematic | met |
+| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 2.992 V (ss, 50 uA) to 3.013 V (ff, 0 uA) | all | schematic | met |
+| ripple_pp, 0 to 50 uA | at most 100 mV | 41.9 mV | ff, 50 uA | schematic | met |
+| stress_ratio, 0 to 50 uA | at most 2.0 | 1.929 | ss, 0 uA | schematic | met |
+| efficiency, 50 uA | at least 45 % | 54.94 % | tt | schematic | met |
+| efficiency_stretch | at least 55 % | 54.94 % | tt | schematic | stretch, missed |
+| iq_noload | at most 12 uA | 6.53 uA | tt | schematic | met |
+| offset_cal, 40 samples | at least 39 of 40 within 3 mV | 40 of 40, worst -1.31 mV | ss | schematic (comparator), logic as RTL | met on the schematic, open until judged on the extracted comparator |
+| offset_cal_stretch | 39 of 40 within 1.5 mV | 40 of 40 | ss | schematic | stretch, met on the schematic, open as above |
+| offset_precal (printed) | | sigma 2.59 mV | ss | schematic | printed |
+| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.980 to 2.996 V | ss | schematic | met |
+| step, 0 to 50 uA and back | 2.88 to 3.12 V | 2.982 V (ss) to 3.024 V (tt) | all | schematic | met |
+| model_error | at most 20 mV | 1.78 mV (model 2.9995 V, transistors 2.9977 V) | tt | model and schematic | met |
 | logic_bench | 0 failures | 0 in 2,771 checks | tt | model with the RTL, Verilator | met |
-| logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
+| logic_reset | 0 unknown outputs | 0 in 46 checks | RTL | Icarus | met |
 | flow_violations | 0 | 0 | slow, fast | stock OpenROAD flow, routed | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 79.2 ns, 0.126 ns | slow, fast, 5% derate | stock OpenROAD flow, routed | met |
-| model_efficiency (own) | at least 45% | 54.56% | tt | model | met |
-| model_vplus (own) | 2.88 to 3.12 V | 2.999 V | tt | model | met |
-| core_headroom (own) | at least 3.3 V | 3.355 V | ss | schematic | met |
-| core_overdrive (own) | at least 0.1 V | 0.188 V | ss | schematic | met |
-| core_reverse_charge (own) | at most 15% | 2.1, 5.3, 8.7% | ss, tt, ff | schematic | met |
-| core_startup (own) | at least 2.88 V | 2.910, 3.533, 4.013 V | ss, tt, ff | schematic | met |
-| startup_forward_bias (own) | at most 0.4 V | 0.343 V at ff; tt and ss stopped | all | schematic | open (tool) |
-| regulation_forward_bias (own) | at most 0.4 V | 0.268 V at tt 50 uA; 0.255 to 0.258 V at ff | tt, ff | schematic | open (tool) |
-| startup_search, regulation_search, step_search, hold_search (own) | 0 invalid steps | 0 in every run that finished | all | schematic | open (tool) |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 79.2 ns, 0.126 ns | slow, fast, 5 % derate | stock OpenROAD flow, routed | met |
+| calibration_periods (own) | at most 40 | 17.77 | all | schematic, logic as kit cells | met |
+| calibration_search (own) | 0 invalid steps | 0 | all | schematic, logic as kit cells | met |
+| startup_search, regulation_search, step_search, hold_search (own) | 0 invalid steps | 0 in each of the 23 runs; code 31, hold samples 20 to 35 | all | schematic, logic in co-simulation | met |
 | offset_search (own) | 0 invalid steps | 0 in 40 samples | ss | RTL in co-simulation | met |
-| comparator_lsb (own) | at most 1.0 mV | 0.576, 0.695, 0.891 mV | ss, tt, ff | schematic | met |
-| comparator_range_low (own) | at most -16 mV | -17.9 mV | ss | schematic | met |
-| comparator_range_high (own) | at least 16 mV | 18.4 mV | ss | schematic | met |
-| comparator_decision (own) | at most 40 ns | 19.9 ns | ss | schematic | met |
-| comparator_noise (own, printed) | | 387 uV rms, estimated from .noise | ss | schematic | printed |
+| startup_forward_bias (own) | at most 0.4 V | 0.375 V | ss | schematic | met |
+| regulation_forward_bias (own) | at most 0.4 V | 0.278 V | tt, 25 uA | schematic | met |
+| model_efficiency (own) | at least 45 % | 55.34 % | tt | model | met |
+| model_vplus (own) | 2.88 to 3.12 V | 2.9995 V | tt | model | met |
+| core_headroom (own) | at least 3.3 V | 3.360 V | ss | schematic | met |
+| core_overdrive (own) | at least 0.1 V | 0.189 V | ss | schematic | met |
+| core_reverse_charge (own) | at most 15 % | 8.79 % | ff | schematic | met |
+| core_startup (own) | at least 2.88 V | 2.910 V | ss | schematic | met |
+| comparator_lsb (own) | at most 1.0 mV | 0.913 mV | ff | schematic | met |
+| comparator_range_low (own) | at most -16 mV | -18.32 mV | ss | schematic | met |
+| comparator_range_high (own) | at least 16 mV | 18.77 mV | ss | schematic | met |
+| comparator_decision (own) | at most 40 ns | 20.7 ns | ss | schematic | met |
+| comparator_noise (own, printed) | | 386 uV rms, estimated from .noise | ss | schematic | printed |
+| tap_shift (own, printed) | | +0.06 mV at TAP (0.30 to 0.32 mV at V+) | all | schematic | printed |
 | comparator lsb (signoff/comparator.toml) | at most 1.0 mV | 0.461, 0.569, 0.704 mV | ss, tt, ff | extracted | met |
 | comparator DRC and LVS | clean | clean, 11,963 um2 | | drawn | met |
 | LU.b and wide-metal spacing (make kit_rules) | 0 violations | 0 and 0, worst tie distance 2.85 um | | drawn | met |
@@ -104,8 +107,9 @@ datasheet is `doc/datasheet.md`.
 The drawn comparator misses its decision time and its trim range at slow
 after extraction (58 to 73 ns, -15.0 / +14.0 mV), so the whole-circuit and
 offset runs still use its schematic (`doc/layout.rst`, `signoff/pending`).
-The block benches also ran at the crossings of the ranges, outside CI
-(`doc/crossings.rst`).
+That is why offset_cal, although met on the schematic, stands open: the row
+names the extracted comparator. The block benches also ran at the crossings
+of the ranges, outside CI (`doc/crossings.rst`).
 
 ## Whole-circuit simulation
 
@@ -165,7 +169,7 @@ that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its gate netlist on the kit's cell models for co-simulation (`build/calsar_cosim.vvp`, with its boundary `build/calsar_cosim.spice`) and its RTL for the offset bench, writes the stress probes of the pump (`build/stress/`), draws the comparator (`build/layout/comparator.gds`) and writes the comparator schematic with its wire estimates (`build/comparator_estimated.spice`). |
-| `make run` | Simulates the whole regulator at typical: start-up, then regulation at 50 uA. |
+| `make run` | Simulates the whole regulator at typical: start-up, then regulation at 50 uA, and prints their figures. It fails only when a run gives none; `make test` judges the rows. |
 | `make test` | The test command. Runs `signoff run` on every configuration in `signoff/`, measures the kit rules LU.b and wide-metal spacing on the drawn comparator (`make kit_rules`), then runs the unit tests with pytest. |
 | `make model` | Builds the real-number regulator model and the logic's self-checking testbench with Verilator (`doc/model.rst`). |
 | `make model_records` | Runs the model's load step, 2 ms no-load record and trim coverage with the parameters in `model/typical.params`. |
