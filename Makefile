@@ -13,7 +13,7 @@ TOP_NETS := vdd 0 clk vref en vplus cal_done
 .PHONY: all run test pytest kit_rules clean
 
 all: build/calsar.spice build/calsar.vvp build/calsar_cosim.spice build/calsar_cosim.vvp \
-     build/stress/pump.ctl build/layout/comparator.gds build/comparator_estimated.spice model
+     build/stress/pump.ctl build/layout/comparator.gds model
 
 include mk/layout.mk
 include mk/crossings.mk
@@ -31,11 +31,6 @@ build/calsar.json: rtl/calsar.sv flow/synth.tcl
 build/calsar.spice: build/calsar.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar --include $(STDCELLS) \
 	    --wire 1 1
-
-# comparator schematic with its wire estimates, for the models configuration
-build/comparator_estimated.spice: cells/comparator.spice cells/comparator_wires.spice
-	@mkdir -p build
-	sed -e '/^\.ends comparator/e cat cells/comparator_wires.spice' $< > $@
 
 # calibration logic in co-simulation for the whole-circuit benches
 # The gate netlist runs in Icarus on the kit's cell models, behind kit input
@@ -77,11 +72,22 @@ run: all
 	@echo "run: start-up and regulation at tt finished; figures above"
 
 # every sign-off configuration, then the unit tests
+# The small configurations run beside the regulator's on two cores, and their
+# logs are printed after it.
 test: all
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config -j $$(nproc) || status=1; \
+	@status=0; pids=""; mkdir -p build/test; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|signoff/kawa_boost.toml) continue;; esac; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j 2 > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	echo "== signoff run signoff/kawa_boost.toml"; \
+	signoff run signoff/kawa_boost.toml -j $$(nproc) || status=1; \
+	for entry in $$pids; do \
+	    name=$${entry#*:}; \
+	    wait $${entry%%:*} || status=1; \
+	    echo "== signoff run signoff/$$name.toml"; \
+	    cat build/test/$$name.log; \
 	done; \
 	echo "== kit rules on the drawn comparator"; \
 	$(MAKE) --no-print-directory kit_rules || status=1; \

@@ -1,33 +1,28 @@
 comparator testbench: trip point, trim range, decision time, supply current
 
 .include cells/comparator.spice
-.include cells/divider.spice
 
 * The whole-circuit options, with finer absolute tolerances for the decision
 * nodes. Looser steps stop runs at clock edges (doc/failures/numerics.rst).
 .options method=gear reltol=1e-4 chgtol=1e-15 abstol=1e-11 vntol=1e-5
 
 * timing and search schedule
-* Each block sets one code: a settling cycle, a binary search that steps TAP by
-* step/2^k after each CKC falling edge, then a tracking run of small steps that
-* follows the slow drift of TAP behind its 480 kohm. After the large steps of
-* the code 000000 and 111111 blocks TAP drifts by about 0.3 mV a cycle at fast
-* and hot, so those blocks track in 1 mV steps.
+* Each block sets one code: a settling cycle, a binary search that steps INP by
+* step/2^k after each CKC falling edge, then a tracking run of small steps.
 .param tper={1/fclk}
 .param tfirst=0.5u
 .param tblock={tfirst + 4*tper}
-.param sweep=0
 .param nbin_first=7
-.param nbin={sweep > 0.5 ? 4 : 7}
-.param ntrack={sweep > 0.5 ? 6 : 14}
+.param nbin=7
+.param ntrack=14
 .param nb_first={1 + nbin_first + ntrack}
 .param nb={1 + nbin + ntrack}
-.param nblocks={sweep > 0.5 ? 64 : 3}
+.param nblocks=3
 .param code_low=0 code_high=63 code_mid=32
 .param step_first=32m
-.param step_next={sweep > 0.5 ? 2m : 32m}
-.param step_track={sweep > 0.5 ? 0.1m : 0.3m}
-.param step_track_range={sweep > 0.5 ? 0.1m : 1m}
+.param step_next=32m
+.param step_track=0.3m
+.param step_track_range=1m
 .param cal=0
 .param tstop={tblock + (nb_first + (nblocks - 1)*nb + 4)*tper}
 .csparam tper={tper}
@@ -36,7 +31,6 @@ comparator testbench: trip point, trim range, decision time, supply current
 .csparam nb={nb}
 .csparam nblocks={nblocks}
 .csparam tstop={tstop}
-.csparam sweep={sweep}
 
 * supply ramp, straight onto the block
 vsup vdd 0 pwl(0 0 200n {vdd})
@@ -59,9 +53,8 @@ bshift shifted 0 v = floor((time - {tblock} + {tper/2} - 40n)/{tper})
 bcodeblock code_block 0 v = v(shifted) < {nb_first - 0.5} ? floor(v(shifted)/{nb_first}) :
 + 1 + floor((v(shifted) - {nb_first})/{nb})
 
-* trim code: low, high, mid, or every code in turn for the sweep
-bcode code 0 v = {sweep} > 0.5 ? min(max(v(code_block), 0), 63) :
-+ (v(code_block) < 0.5 ? {code_low} : (v(code_block) < 1.5 ? {code_high} : {code_mid}))
+* trim code: low, high, then mid
+bcode code 0 v = v(code_block) < 0.5 ? {code_low} : (v(code_block) < 1.5 ? {code_high} : {code_mid})
 bbit5 t5_source 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
 bbit4 t4_source 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
 bbit3 t3_source 0 v = {vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
@@ -79,9 +72,8 @@ rt0 t0_source t0 1k
 bbinary binary 0 v = v(block) < 0.5 ? {nbin_first} : {nbin}
 bsize size 0 v = (v(block) > -0.5 && v(block) < {nblocks - 0.5} && v(phase) > 0.5) ?
 + (v(phase) < v(binary) + 0.5 ? (v(block) < 0.5 ? {step_first} : {step_next})*pow(2, 1 - v(phase)) : (v(block) < 1.5 ? {step_track_range} : {step_track})) : 0
-bclear clear 0 v = (v(block) > -0.5 && v(block) < {nblocks - 0.5} && v(phase) < 0.5 &&
-+ ({sweep} < 0.5 || v(block) < 0.5)) ? 1 : 0
-bsquare square 0 v = ({sweep} < 0.5 && v(shifted) > {nb_first + (nblocks - 1)*nb - 0.5}) ?
+bclear clear 0 v = (v(block) > -0.5 && v(block) < {nblocks - 0.5} && v(phase) < 0.5) ? 1 : 0
+bsquare square 0 v = v(shifted) > {nb_first + (nblocks - 1)*nb - 0.5} ?
 + 0.5m*(1 - 2*(v(shifted) - 2*floor(v(shifted)/2 + 1e-6))) * (1 - 2*({nb_first + (nblocks - 1)*nb} - 2*floor({(nb_first + (nblocks - 1)*nb)/2}))) : 0
 vwindow window 0 pulse(0 1 {tfirst + tper/2 + 10n} 1n 1n 19n {tper})
 
@@ -90,12 +82,12 @@ cstair stair 0 1p
 rstair stair 0 1e12
 bstair 0 stair i = v(window)*(1p/20n*v(size)*tanh(20*(2*v(dec)/{vdd} - 1)) - 1m*v(clear)*v(stair))
 
-* TAP from the divider cell on a stepped V+, which has 1 nF behind 10 ohm
-* The operating point at t = 0 sets every divider node, so no precharge.
-bplus vplus_source 0 v = 5*({vref} + v(stair) + v(square))
-rplus vplus_source vplus 10
-cplus vplus 0 1n
-xdivider vplus 0 inp divider
+* INP through 10 kohm, like INN
+* The divider's 480 kohm would hold the sampling charge of the input
+* fingers for several cycles and move the trip point during the search. Its
+* share is measured by the tap_charge bench.
+binp inp_source 0 v = {vref} + v(stair) + v(square)
+rinp inp_source inp 10k
 
 xdut vdd 0 inp inn ckc cal t5 t4 t3 t2 t1 t0 dec comparator
 
@@ -116,8 +108,7 @@ if t_now lt tstop - 1n
 end
 
 * trip point of each block from the pin levels of its last six decisions
-* The pins are sampled 1 ns before each clock edge, because TAP still carries
-* the sampling charge of earlier steps behind its 480 kohm.
+* The pins are sampled 1 ns before each clock edge.
 let vdd_level = v(vdd)[length(v(vdd)) - 1]
 let pins = v(inp) - v(inn)
 let vmid = vdd_level/2
@@ -155,99 +146,70 @@ while m < nblocks
   let m = m + 1
 end
 
-if sweep < 0.5
-  let offset_mv = trips[2]
-  let trip_low_mv = trips[0]
-  let trip_high_mv = trips[1]
-  let lsb_mv = (trips[1] - trips[0])/63
-  echo "offset_mv = $&offset_mv"
-  echo "trip_low_mv = $&trip_low_mv"
-  echo "trip_high_mv = $&trip_high_mv"
-  echo "lsb_mv = $&lsb_mv"
-  let bracket_mv = vecmax(brackets)
-  echo "bracket_mv = $&bracket_mv"
+let offset_mv = trips[2]
+let trip_low_mv = trips[0]
+let trip_high_mv = trips[1]
+let lsb_mv = (trips[1] - trips[0])/63
+echo "offset_mv = $&offset_mv"
+echo "trip_low_mv = $&trip_low_mv"
+echo "trip_high_mv = $&trip_high_mv"
+echo "lsb_mv = $&lsb_mv"
+let bracket_mv = vecmax(brackets)
+echo "bracket_mv = $&bracket_mv"
 
 * decision time on three toggles at +-0.5 mV, to 90% of the DEC swing
 * A toggle that does not happen within the cycle counts as a full period.
-  let vhigh = 0.9*vdd_level
-  let vlow = 0.1*vdd_level
-  let worst = 0
-  let overdrive = 1
-  let d = 1
-  while d < 4
-    let tedge = tblock + (nb_first + (nblocks - 1)*nb + d)*tper - 20n
-    let tsample = tedge + 19n
-    let tlimit = tedge + tper/2
-    meas tran level find pins at=$&tsample
-    let distance = abs(level*1000 - offset_mv)
-    if distance < overdrive
-      let overdrive = distance
-    end
-    let t_dec = 0
-    meas tran t_clock when v(ckc)=$&vmid rise=1 td=$&tedge
-    if d = 2
-      meas tran t_dec when v(dec)=$&vlow fall=1 td=$&tedge
-    else
-      meas tran t_dec when v(dec)=$&vhigh rise=1 td=$&tedge
-    end
-    let delay = (t_dec - t_clock)*1e9
-    if t_dec < t_clock
-      let delay = tper*1e9
-    end
-    if t_dec > tlimit
-      let delay = tper*1e9
-    end
-    if delay > worst
-      let worst = delay
-    end
-    let d = d + 1
+let vhigh = 0.9*vdd_level
+let vlow = 0.1*vdd_level
+let worst = 0
+let overdrive = 1
+let d = 1
+while d < 4
+  let tedge = tblock + (nb_first + (nblocks - 1)*nb + d)*tper - 20n
+  let tsample = tedge + 19n
+  let tlimit = tedge + tper/2
+  meas tran level find pins at=$&tsample
+  let distance = abs(level*1000 - offset_mv)
+  if distance < overdrive
+    let overdrive = distance
   end
-  let decision_ns = worst
-  let decision_input_mv = overdrive
-  echo "decision_ns = $&decision_ns"
-  echo "decision_input_mv = $&decision_input_mv"
+  let t_dec = 0
+  meas tran t_clock when v(ckc)=$&vmid rise=1 td=$&tedge
+  if d = 2
+    meas tran t_dec when v(dec)=$&vlow fall=1 td=$&tedge
+  else
+    meas tran t_dec when v(dec)=$&vhigh rise=1 td=$&tedge
+  end
+  let delay = (t_dec - t_clock)*1e9
+  if t_dec < t_clock
+    let delay = tper*1e9
+  end
+  if t_dec > tlimit
+    let delay = tper*1e9
+  end
+  if delay > worst
+    let worst = delay
+  end
+  let d = d + 1
+end
+let decision_ns = worst
+let decision_input_mv = overdrive
+echo "decision_ns = $&decision_ns"
+echo "decision_input_mv = $&decision_input_mv"
 
 * supply current over the mid-code block and the toggles
-  let tfrom = tblock + (nb_first + nb)*tper - tper/4
-  let tto = tfrom + (nb + 4)*tper
-  meas tran charge integ i(vsup) from=$&tfrom to=$&tto
-  let idd_ua = -charge/(tto - tfrom)*1e6
-  echo "idd_ua = $&idd_ua"
+let tfrom = tblock + (nb_first + nb)*tper - tper/4
+let tto = tfrom + (nb + 4)*tper
+meas tran charge integ i(vsup) from=$&tfrom to=$&tto
+let idd_ua = -charge/(tto - tfrom)*1e6
+echo "idd_ua = $&idd_ua"
 
 * clock input load from the charge of one rising edge
-  let tedge = tfrom + tper/4 - 5n
-  let tedge_end = tedge + 15n
-  meas tran clock_charge integ i(vckc) from=$&tedge to=$&tedge_end
-  let ckc_load_ff = -clock_charge/vdd_level*1e15
-  echo "ckc_load_ff = $&ckc_load_ff"
-else
-
-* every code: steps in LSB, worst low and high
-  let lsb = (trips[63] - trips[0])/63
-  let smallest = 100
-  let largest = -100
-  let m = 1
-  while m < 64
-    let stepsize = (trips[m] - trips[m - 1])/lsb
-    if stepsize < smallest
-      let smallest = stepsize
-    end
-    if stepsize > largest
-      let largest = stepsize
-    end
-    let m = m + 1
-  end
-  let sweep_lsb_mv = lsb
-  let step_min_lsb = smallest
-  let step_max_lsb = largest
-  let sweep_low_mv = trips[0]
-  let sweep_high_mv = trips[63]
-  echo "sweep_lsb_mv = $&sweep_lsb_mv"
-  echo "sweep_low_mv = $&sweep_low_mv"
-  echo "sweep_high_mv = $&sweep_high_mv"
-  echo "step_min_lsb = $&step_min_lsb"
-  echo "step_max_lsb = $&step_max_lsb"
-end
+let tedge = tfrom + tper/4 - 5n
+let tedge_end = tedge + 15n
+meas tran clock_charge integ i(vckc) from=$&tedge to=$&tedge_end
+let ckc_load_ff = -clock_charge/vdd_level*1e15
+echo "ckc_load_ff = $&ckc_load_ff"
 .endc
 
 .end

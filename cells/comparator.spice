@@ -58,9 +58,31 @@ xdecouple2 INN VSS cap_cmim w=18u l=18u
 xdecouple3 INN VSS cap_cmim w=18u l=18u
 
 * StrongARM
-* sets the LSB against the trim fingers, 2.0 mV offset sigma
-xpair_plus drain_plus plus tail VSS sg13_lv_nmos w=14.6u l=0.5u ng=4
-xpair_minus drain_minus minus tail VSS sg13_lv_nmos w=14.6u l=0.5u ng=4
+* 24 pair units on each side, which set the LSB against the trim units
+xpair0 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair1 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair2 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair3 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair4 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair5 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair6 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair7 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair8 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair9 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair10 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair11 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair12 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair13 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair14 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair15 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair16 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair17 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair18 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair19 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair20 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair21 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair22 drain_plus drain_minus plus minus tail VSS pair_unit
+xpair23 drain_plus drain_minus plus minus tail VSS pair_unit
 * long, so its offset divided by the pair gain stays well below the pair offset
 xlatch_n_plus out_plus out_minus drain_plus VSS sg13_lv_nmos w=1u l=0.5u
 xlatch_n_minus out_minus out_plus drain_minus VSS sg13_lv_nmos w=1u l=0.5u
@@ -71,8 +93,8 @@ xreset_out_plus out_plus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xreset_out_minus out_minus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xreset_drain_plus drain_plus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xreset_drain_minus drain_minus clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* weak, so the pair and fingers run in weak inversion
-xtail tail clock VSS VSS sg13_lv_nmos w=0.3u l=3u
+* decides in about 10 ns at slow against the load of the trim units
+xtail tail clock VSS VSS sg13_lv_nmos w=1u l=1u
 
 * output inverters keep the latch state off the StrongARM outputs
 * small, little crowbar current on the slow output fall
@@ -101,10 +123,6 @@ xdummy_p dummy dec_high VDD VDD sg13_lv_pmos w=1u l=0.13u
 * trim code complements, minimum size
 xclear5_n clear5 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xclear5_p clear5 T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xclear4_n clear4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xclear4_p clear4 T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xclear3_n clear3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xclear3_p clear3 T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xclear2_n clear2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xclear2_p clear2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xclear1_n clear1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -112,70 +130,147 @@ xclear1_p clear1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xclear0_n clear0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xclear0_p clear0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* trim fingers
-* Each finger is a unit copy of a pair finger on the same gate and tail, so its
-* current follows the pair current through every phase and corner. Every finger
-* keeps its source on the tail in every code, so the gate loading does not
-* depend on the code. A set bit connects the fingers on drain_minus, a clear bit
-* those on drain_plus, so the trip point rises with the code and one code step
-* moves two finger currents.
-xarray5 group_plus5 group_minus5 plus minus tail VSS trim_32
-xarray4 group_plus4 group_minus4 plus minus tail VSS trim_16
-xarray3 group_plus3 group_minus3 plus minus tail VSS trim_8
-xarray2 group_plus2 group_minus2 plus minus tail VSS trim_4
-xarray1 group_plus1 group_minus1 plus minus tail VSS trim_2
-xarray0 group_plus0 group_minus0 plus minus tail VSS trim_1
-xfixed group_dummy group_fixed plus minus tail VSS trim_1
+* segment decoder, minimum size
+* Segment s of the three MSBs is set when T5 T4 T3 reads s or more. Each
+* gate gives the clear line of its segment, an inverter the set line.
+xseg1_n1 segment_clear1 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg1_n2 segment_clear1 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg1_n3 segment_clear1 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg1_p1 seg1_stack1 T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg1_p2 seg1_stack2 T4 seg1_stack1 VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg1_p3 segment_clear1 T3 seg1_stack2 VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg2_n1 segment_clear2 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg2_n2 segment_clear2 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg2_p1 seg2_stack T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg2_p2 segment_clear2 T4 seg2_stack VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg3_n1 segment_clear3 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg3_n2 segment_clear3 T4 seg3_stack VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg3_n3 seg3_stack T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg3_p1 seg3_mid T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg3_p2 segment_clear3 T4 seg3_mid VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg3_p3 segment_clear3 T3 seg3_mid VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg5_n1 seg5_stack T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg5_n2 segment_clear5 T4 seg5_stack VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg5_n3 segment_clear5 T3 seg5_stack VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg5_p1 segment_clear5 T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg5_p2 seg5_mid T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg5_p3 segment_clear5 T3 seg5_mid VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg6_n1 seg6_stack T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg6_n2 segment_clear6 T4 seg6_stack VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg6_p1 segment_clear6 T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg6_p2 segment_clear6 T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg7_n1 seg7_stack1 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg7_n2 seg7_stack2 T4 seg7_stack1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg7_n3 segment_clear7 T3 seg7_stack2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xseg7_p1 segment_clear7 T5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg7_p2 segment_clear7 T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xseg7_p3 segment_clear7 T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xset1_n segment_set1 segment_clear1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xset1_p segment_set1 segment_clear1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xset2_n segment_set2 segment_clear2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xset2_p segment_set2 segment_clear2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xset3_n segment_set3 segment_clear3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xset3_p segment_set3 segment_clear3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xset5_n segment_set5 segment_clear5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xset5_p segment_set5 segment_clear5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xset6_n segment_set6 segment_clear6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xset6_p segment_set6 segment_clear6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xset7_n segment_set7 segment_clear7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xset7_p segment_set7 segment_clear7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* finger drain switches
-* one 0.2 um finger per trim finger, so every array lags alike
-xconnect5_minus drain_minus T5 group_minus5 VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
-xconnect5_plus drain_plus clear5 group_plus5 VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
-xconnect4_minus drain_minus T4 group_minus4 VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
-xconnect4_plus drain_plus clear4 group_plus4 VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
-xconnect3_minus drain_minus T3 group_minus3 VSS sg13_lv_nmos w=1.6u l=0.13u ng=8
-xconnect3_plus drain_plus clear3 group_plus3 VSS sg13_lv_nmos w=1.6u l=0.13u ng=8
-xconnect2_minus drain_minus T2 group_minus2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=4
-xconnect2_plus drain_plus clear2 group_plus2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=4
-xconnect1_minus drain_minus T1 group_minus1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=2
-xconnect1_plus drain_plus clear1 group_plus1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=2
-xconnect0_minus drain_minus T0 group_minus0 VSS sg13_lv_nmos w=0.2u l=0.13u
-xconnect0_plus drain_plus clear0 group_plus0 VSS sg13_lv_nmos w=0.2u l=0.13u
-* The fixed finger is off while CAL is high and on drain_minus after, so the
-* search ends within half an LSB of zero offset.
-xconnect_fixed drain_minus cal_low group_fixed VSS sg13_lv_nmos w=0.2u l=0.13u
-xconnect_dummy drain_plus VSS group_dummy VSS sg13_lv_nmos w=0.2u l=0.13u
+* trim units
+* Each unit is a finger on each side, on the pair's gates and tail, with its
+* own drain switch. The three MSBs are seven thermometer segments of eight
+* units, so no code step swaps more than 30 fingers, and the three LSBs are
+* binary groups of 4, 2 and 1 units. A set segment or bit puts its minus
+* fingers on drain_minus, a clear one its plus fingers on drain_plus, so the
+* trip point rises with the code and one code step moves two unit currents.
+xsegment1_0 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment1_1 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment1_2 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment1_3 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment1_4 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment1_5 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment1_6 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment1_7 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
+xsegment2_0 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment2_1 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment2_2 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment2_3 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment2_4 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment2_5 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment2_6 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment2_7 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
+xsegment3_0 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment3_1 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment3_2 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment3_3 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment3_4 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment3_5 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment3_6 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment3_7 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
+xsegment4_0 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment4_1 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment4_2 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment4_3 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment4_4 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment4_5 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment4_6 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment4_7 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
+xsegment5_0 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment5_1 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment5_2 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment5_3 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment5_4 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment5_5 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment5_6 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment5_7 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
+xsegment6_0 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment6_1 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment6_2 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment6_3 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment6_4 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment6_5 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment6_6 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment6_7 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
+xsegment7_0 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment7_1 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment7_2 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment7_3 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment7_4 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment7_5 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment7_6 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment7_7 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xbit2_0 drain_plus drain_minus plus minus tail clear2 T2 VSS trim_unit
+xbit2_1 drain_plus drain_minus plus minus tail clear2 T2 VSS trim_unit
+xbit2_2 drain_plus drain_minus plus minus tail clear2 T2 VSS trim_unit
+xbit2_3 drain_plus drain_minus plus minus tail clear2 T2 VSS trim_unit
+xbit1_0 drain_plus drain_minus plus minus tail clear1 T1 VSS trim_unit
+xbit1_1 drain_plus drain_minus plus minus tail clear1 T1 VSS trim_unit
+xbit0_0 drain_plus drain_minus plus minus tail clear0 T0 VSS trim_unit
+* The fixed unit is off while CAL is high and on drain_minus after, so the
+* search ends within half an LSB of zero offset. Its plus finger never
+* connects.
+xfixed drain_plus drain_minus plus minus tail VSS cal_low VSS trim_unit
 
-* trim finger pair, one finger on each side
-.subckt trim_1 drain_plus drain_minus plus minus tail VSS
-* pair length, 0.3 um2 for about 20 % unit matching
-xfinger_plus drain_plus plus tail VSS sg13_lv_nmos w=0.6u l=0.5u
-xfinger_minus drain_minus minus tail VSS sg13_lv_nmos w=0.6u l=0.5u
-.ends trim_1
+* trim unit, one finger on each side behind its own drain switch
+.subckt trim_unit drain_plus drain_minus plus minus tail on_plus on_minus VSS
+* 1.56 um2 for about 10 % unit current matching in weak inversion, which a
+* 30-finger code step needs, and long so that a unit carries little current
+* against the pair
+xfinger_plus finger_plus plus tail VSS sg13_lv_nmos w=1.2u l=1.3u
+xfinger_minus finger_minus minus tail VSS sg13_lv_nmos w=1.2u l=1.3u
+* minimum width, so the drain nodes carry little switch capacitance
+xswitch_plus drain_plus on_plus finger_plus VSS sg13_lv_nmos w=0.15u l=0.13u
+xswitch_minus drain_minus on_minus finger_minus VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends trim_unit
 
-.subckt trim_2 drain_plus drain_minus plus minus tail VSS
-xhalf1 drain_plus drain_minus plus minus tail VSS trim_1
-xhalf2 drain_plus drain_minus plus minus tail VSS trim_1
-.ends trim_2
-
-.subckt trim_4 drain_plus drain_minus plus minus tail VSS
-xhalf1 drain_plus drain_minus plus minus tail VSS trim_2
-xhalf2 drain_plus drain_minus plus minus tail VSS trim_2
-.ends trim_4
-
-.subckt trim_8 drain_plus drain_minus plus minus tail VSS
-xhalf1 drain_plus drain_minus plus minus tail VSS trim_4
-xhalf2 drain_plus drain_minus plus minus tail VSS trim_4
-.ends trim_8
-
-.subckt trim_16 drain_plus drain_minus plus minus tail VSS
-xhalf1 drain_plus drain_minus plus minus tail VSS trim_8
-xhalf2 drain_plus drain_minus plus minus tail VSS trim_8
-.ends trim_16
-
-.subckt trim_32 drain_plus drain_minus plus minus tail VSS
-xhalf1 drain_plus drain_minus plus minus tail VSS trim_16
-xhalf2 drain_plus drain_minus plus minus tail VSS trim_16
-.ends trim_32
+* input pair unit, at the trim unit's length
+.subckt pair_unit drain_plus drain_minus plus minus tail VSS
+* 2.5 trim units wide, for an LSB of about 0.6 mV and a range of +-19 mV at
+* slow
+xfinger_plus drain_plus plus tail VSS sg13_lv_nmos w=3u l=1.3u
+xfinger_minus drain_minus minus tail VSS sg13_lv_nmos w=3u l=1.3u
+.ends pair_unit
 
 .ends comparator

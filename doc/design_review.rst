@@ -98,7 +98,9 @@ in that run is listed below the table.
    * - DR-8
      - The LSB moves with gm/I over corners and temperature.
      - minor
-     - Unit current from a replica of the input-pair bias.
+     - The trim units are fingers on the input pair's own gates and tail,
+       at the pair's length, so their current follows the pair's through
+       every phase and corner. There is no separate bias.
      - Comparator bench at every corner (``doc/failures/comparator.rst``
        and ``doc/results.rst``).
    * - DR-9

@@ -4,8 +4,9 @@ Comparator layout
 The comparator and its trim DAC are drawn as one cell, ``comparator``, by the
 Magic script ``layout/comparator.tcl``. The script places every transistor
 and the decoupling capacitor with the kit's own Magic device generators and
-draws the taps and wiring with plain boxes. Build it with ``make layout``
-(the target lives in ``mk/layout.mk``), which runs::
+draws the taps and wiring as plain boxes in loops over the regular array.
+Build it with ``make layout`` (the target lives in ``mk/layout.mk``), which
+runs::
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator.tcl
 
@@ -16,107 +17,98 @@ it and ``build/layout/comparator.gds``. ``make layout-image`` renders
 .. image:: comparator_layout.png
    :width: 40%
 
+Sizes you can change
+--------------------
+
+The device sizes sit at the top of the script as Tcl variables: the finger
+width and length (``finger_w``, ``finger_l``), the drain switch
+(``switch_w``, ``switch_l``), the tail device (``tail_w``, ``tail_l``), and the
+width and number of the input pair units (``pair_w``, ``pair_units``), which
+share the finger length. Every position is computed from the generated
+devices, so you can change them and rebuild. Keep them equal to
+``cells/comparator.spice``, because LVS compares the two. A pair count that is
+not a multiple of eight leaves the outer places of the middle pair row empty.
+
 Floorplan
 ---------
 
-The cell is 52.7 um wide and 226.9 um tall (11,963 um2). The reference
-decoupling takes the bottom 39 um. Above it, eleven device rows are stacked,
-each centred on the same vertical axis and each inside its own tap ring.
+The cell is 60.2 um wide and 108.6 um tall (6,538 um2). The lower 56 um hold
+the logic in four rows, and the upper 53 um hold the device array. The four
+decoupling capacitors lie over the array.
 
-=================  =======  =========  ================================================
-Row (bottom up)    Devices  Width      Contents
-=================  =======  =========  ================================================
-logic_p_front      18       32.5 um    clock buffers, CAL inverter, switch drive, input switches (PMOS)
-logic_n_front      18       21.4 um    the same gates and switches (NMOS)
-logic_p_back       20       37.3 um    code complements, SR latch, output buffer, StrongARM PMOS
-logic_n_back       17       23.9 um    code complements, SR latch, output buffer, StrongARM NMOS and tail
-switch_minus       9        43.5 um    drain switches to drain_minus, with end dummies
-switch_plus        9        43.5 um    drain switches to drain_plus, with end dummies
-trim0, trim1       18 each  43.9 um    trim units, with end dummies
-pair               6        14.4 um    input pair, with end dummies
-trim2, trim3       18 each  43.9 um    trim units, with end dummies
-=================  =======  =========  ================================================
+The array has eleven rows of eight units, with a dummy unit and a substrate
+tap at each end of every row and a tap line down the middle. From the bottom,
+the rows hold the thermometer segments 6, 4 and 2, the binary row, three rows
+of input pair units, and the segments 1, 3, 5 and 7. Each unit is one
+generated device with two fingers, the plus finger and the minus finger, on a
+shared tail source. The pair units have the trim unit's length and 2.5 times
+its width (3.0 um against 1.2 um), so the pair rows are taller. The units alternate between plus on the left and plus on
+the right, so plus and minus fingers interleave along every row.
 
-Between two rows lies a routing channel. Gate contacts are strapped up on
-Metal1 to a via line above their row, source and drain contacts down to a via
-line below it, and Metal2 stubs carry each contact to its Metal3 track in the
-channel. A net that appears in more than one channel, and every port, has a
-vertical Metal4 trunk over the rows, placed near the middle of the net's
-contacts. Nets whose spans do not overlap share a track.
+Between neighbouring units sits a pair of drain switches with a shared drain
+on drain_plus or drain_minus, and a single switch sits at each row end and on
+each side of the middle. Each switch is joined to its own finger's drain by a
+Metal1 strap of about 0.5 um. The generators cannot let the two devices share
+diffusion, because the switch gate would end 0.04 um from the finger's
+diffusion. No group net crosses the array. The switch gates of a row reach the
+lines of that row's segment, which run along the row in its gate channel.
 
-Symmetric wiring
-----------------
+Rows face each other in pairs. Two rows share a drain channel, which holds
+only drain_plus and drain_minus on Metal2, 1 um apart. The next two rows share
+a gate channel, which holds plus and minus and the segment lines of both
+rows. The tail runs on Metal3 along the middle of each row, with a via on
+every source. The drain, tail and gate nets rise through the middle of the
+array on Metal4 spines, in the order plus, VSS, drain_plus, tail, drain_minus,
+VSS, minus, so each drain spine has a VSS shield on its outer side. Each
+segment line comes up from the decoder on its own Metal4 trunk and drops into
+its row's gate channel.
 
-Without care for the wiring, the first drawn version had 43 mV of offset on
-the extracted netlist, far beyond the trim range. The StrongARM turns any
-difference in coupling between its two sides into offset, and a difference
-between the two sides of a trim array into a code-dependent step. The script
-therefore treats these nets as partners:
+Below the array, the two front logic rows hold the StrongARM core in the
+middle, mirrored about the cell's axis, with the clock buffers, the switch
+drive and the input sampling switches on either side. The plus side switches
+sit on the left and the minus side switches on the right. The two back rows
+hold the code complements, the segment decoder, the SR latch and the output
+buffer. Each logic row sits in its own tap ring, and a channel between two
+rows carries Metal3 tracks. The drain pair, plus and minus, the outputs and
+the inverted outputs each run on neighbouring tracks of a shared span,
+nested about the drain pair, so every net has a neighbour of its own side.
 
-* plus and minus, drain_plus and drain_minus, out_plus and out_minus,
-  win_plus and win_minus
-* group_plus0 to group_plus5 with group_minus0 to group_minus5, and
-  group_dummy with group_fixed
+Matching
+--------
 
-Partners run on neighbouring tracks of the same span in every channel, and on
-neighbouring trunks of the same length, with a VSS shield track or trunk on
-the outer side of each. The tail and the internal clock get shields of their
-own. In ``logic_p_back`` and ``logic_n_back`` the StrongARM devices sit in the
-middle of the row in mirrored order, and the input switches in the front rows
-are mirrored in the same way, so every device on one side has the same
-neighbours as its mate. On the extracted netlist, each partner's total
-capacitance is within 1.6 % of its mate's.
+Within a row the two halves mirror each other with plus and minus exchanged.
+The plus and minus fingers of every row therefore have their centroid on the
+cell's axis, and each side has the same number of single switches, shared
+switches and drain contacts. The input pair fills the three middle rows, so
+its centroid lies at the array's centre. The thermometer
+segments take rows in turn above and below the pair, nearest first, so a
+gradient along the array adds to a segment's step and takes it away again at
+the next one. In the binary row the 4-unit group sits in places 0, 3, 4 and
+7, the 2-unit group in places 1 and 6, the LSB unit in place 2 and the fixed
+unit in place 5.
 
-The shields cost capacitance. drain_plus carries 123 fF and plus 171 fF after
-extraction, of which 57 fF and 89 fF go to VSS.
-
-Common-centroid arrays
-----------------------
-
-The input pair is four units of two 3.65 um fingers in the order
-A B B A, where A is xpair_plus and B is xpair_minus, with a dummy unit of the
-same size at each end. Each unit shares its tail source between its two
-fingers.
-
-The 64 trim units fill four rows of 16, two below the pair row and two above
-it, at mirrored distances. Each unit is a plus finger and a minus finger of
-0.6/0.5 um on a shared tail source. Units are placed in point-symmetric pairs
-about the array centre, so every array of two or more units has its
-centroid exactly at the centre, for both its plus and its minus fingers. The
-finger order in a unit alternates from one unit to the next and is reversed
-at the mirror position. The map below gives the array of each unit (5 is
-xarray5, F the fixed half-LSB unit), top row first:
-
-=======  ===============================
-trim3    2 5 4 5 3 5 4 5 1 5 4 5 3 5 4 5
-trim2    2 5 4 5 3 5 4 5 F 5 4 5 3 5 4 5
-trim1    5 4 5 3 5 4 5 0 5 4 5 3 5 4 5 2
-trim0    5 4 5 3 5 4 5 1 5 4 5 3 5 4 5 2
-=======  ===============================
-
-The LSB unit and the fixed unit are single, so they sit in mirrored places
-next to the centre, half a unit pitch and half a row pitch from it. Every
-trim row ends in a dummy unit on each side, with gate, source and drain on
-VSS.
-
-The drain switches keep one 0.2 um finger per trim finger. switch_minus and
-switch_plus hold them in the same order (bits 5 to 0, then the fixed or the
-dummy finger's switch), each row with a dummy finger at each end, so each
-switch sees the same neighbours as its mate on the other side.
+The drain channels alternate the order of their two tracks, and the shields
+on the Metal4 spines run as far down into the logic on both sides. On the
+extracted netlist, drain_plus and drain_minus differ by 1.3 %, plus and minus
+by less than 0.1 % and the outputs by 1 %. The tail device has two fingers with its
+drain in the middle, so both latch sources sit next to a VSS contact.
 
 Taps, wells and decoupling
 --------------------------
 
-Every NMOS row sits in a ring of P+ substrate tap, and every PMOS row in an
-N-well with an N+ ring inside it. Each ring is tied at both lower corners to
-its supply track. No part of an N+ area outside a well is more than 2.9 um
-from a tap (LU.b allows 20 um). Below TopMetal1 the only wide metal is the
-Metal5 plates and their straps, at least 0.8 um from other Metal5.
+The array's taps are P+ lines at the middle and at both edges, tied to VSS
+in every row. The tie sits in the wider of the two gaps between the row's
+tail line and its channels, clear of the drain tracks that pass the middle.
+No N+ area is more than 14.9 um from a tie (LU.b allows 20 um).
+Every NMOS logic row sits in a P+ ring and every PMOS row in an N-well with
+an N+ ring.
 
-The 2 pF decoupling is four 18 x 18 um cap_cmim units, because the kit's MIM
-is at most 30 um on a side. Their Metal5 bottom plates are bridged to each
-other and to the VSS trunk. Their TopMetal1 top plates are bridged, and reach
-the INN trunk through a TopVia1 above the array.
+The 2 pF decoupling is four 18 x 18 um cap_cmim units over the array, with
+2.8 um between the two columns. Below Metal5 only the Metal4 spines and
+trunks pass under them. The Metal5 bottom plates are bridged to each other
+and reach both VSS shields through Via4 in the gap between the columns. The
+TopMetal1 top plates are bridged and reach the INN trunk through a TopVia1
+below the lower left unit.
 
 Ports
 -----
@@ -134,51 +126,65 @@ T5 to T0               trim code
 DEC                    decision
 =====================  ==========================================
 
-Schematic changes for the layout
---------------------------------
-
-The single 36 x 36 um capacitor in ``cells/comparator.spice`` became four
-18 x 18 um units (xdecouple0 to xdecouple3), the same area. The estimated
-wire loads (the cwire lines) were removed, because extraction gives the real
-ones. No transistor size or finger count changed.
-
 Verification
 ------------
 
 ``signoff/comparator.toml`` holds the cell with its layout and schematic, the
-three project corners and the LSB row on ``benches/comparator.sp``. The
-divider is not listed as a cell. signoff takes its schematic into the bench
-from the deck's own include, for the TAP source.
+three project corners and the LSB row on ``benches/comparator.sp``.
 
-======================  ===========================================================
-Check                   Result
-======================  ===========================================================
-DRC (kit KLayout deck)  zero errors, ``signoff run signoff/comparator.toml --only drc``
-LVS (Magic, netgen)     match, ``signoff run signoff/comparator.toml --only lvs``
-Extraction              ``signoff extract signoff/comparator.toml comparator``
-======================  ===========================================================
+=======================  =============================================================
+Check                    Command
+=======================  =============================================================
+DRC (kit KLayout deck)   ``signoff run signoff/comparator.toml --only drc``
+LVS (Magic, netgen)      ``signoff run signoff/comparator.toml --only lvs``
+LU.b and wide metal      ``make kit_rules``
+Planted fault            ``signoff run signoff/comparator.toml --only faults``
+Extraction               ``signoff extract signoff/comparator.toml comparator``
+=======================  =============================================================
 
-The comparator bench on the extracted netlist gave the figures below, from
-ngspice runs on 25 December 2026 of the deck that ``signoff sim
-signoff/comparator.toml comparator --corner tt`` writes, with the corner's
-models, supply and temperature for slow and fast, on the layout committed in
-d55a318. The LSB figures agree with the extracted LSB row of CI run 0f41013.
-The last column is the schematic with its wire estimates, from the comparator
-bench of CI run 0f41013.
+The layout needs no change to ``cells/comparator.spice``. The dummy units are
+shorted, so LVS drops them.
 
-=====================  ===========  ===========  ===========  ============
-Figure                 ss           tt           ff           tt schematic
-=====================  ===========  ===========  ===========  ============
-offset, code 100000    2.75 mV      4.73 mV      7.15 mV      0.96 mV
-trip, code 000000      -15.0 mV     -18.2 mV     -22.8 mV     -21.2 mV
-trip, code 111111      14.0 mV      17.6 mV      21.6 mV      22.5 mV
-LSB                    0.461 mV     0.569 mV     0.704 mV     0.695 mV
-decision time          72.7 ns      58.0 ns      60.3 ns      14.8 ns
-supply current         3.43 uA      4.21 uA      5.57 uA      0.90 uA
-=====================  ===========  ===========  ===========  ============
+Wiring capacitance
+------------------
 
-The LSB row holds at every corner. The decision time has grown fourfold,
-because the drain and output nodes now carry their wiring and shields, and
-at slow it is far over the 40 ns budget. The trim range at slow no longer
-reaches 16 mV on either side. Both are open, see
-``doc/failures/comparator.rst``.
+These are the total coupling capacitances of each net in
+``build/extracted/comparator.spice``, written by ``signoff extract`` from the
+layout above. They count wires only. The junctions are in the device
+parameters.
+
+=============  ========  ===========
+Net            Total     Of it to VSS
+=============  ========  ===========
+drain_plus     75.7 fF   28.9 fF
+drain_minus    74.7 fF   27.0 fF
+plus           185.9 fF  68.0 fF
+minus          185.9 fF  67.5 fF
+out_plus       19.3 fF   1.9 fF
+out_minus      19.5 fF   2.3 fF
+tail           80.9 fF   27.6 fF
+=============  ========  ===========
+
+Extracted figures
+-----------------
+
+The figures below come from the extracted layout, the netlist that
+``signoff extract`` writes, simulated on ``benches/comparator.sp`` by
+``signoff sim signoff/comparator.toml comparator --corner CORNER --out
+FOLDER`` at each corner. The last column is ``signoff sim
+signoff/comparator.toml comparator --corner ss_1v08_0c --schematic`` on the
+same sizes, for comparison.
+
+The table is not yet filled for the present layout. Take its figures from the
+CI run of the sizes above.
+
+=====================  ==========  ===========  ===========  ============
+Figure                 tt          ss_1v08_0c   ff_1v32_70c  ss schematic
+=====================  ==========  ===========  ===========  ============
+offset, code 100000    to fill     to fill      to fill      to fill
+trip, code 000000      to fill     to fill      to fill      to fill
+trip, code 111111      to fill     to fill      to fill      to fill
+LSB                    to fill     to fill      to fill      to fill
+decision time          to fill     to fill      to fill      to fill
+supply current         to fill     to fill      to fill      to fill
+=====================  ==========  ===========  ===========  ============

@@ -55,6 +55,7 @@ Plusarg              Meaning
 ``+step_mv=X``       Trim sweep step (``trim``, 0.1 mV)
 ``+draws=N``         Number of gaussian offset draws (``trim``, 10,000)
 ``+sigma_mv=X``      Sigma of the offset draws (``trim``, 2.58 mV)
+``+unit_sigma_pct=X`` Spread of one trim finger's current, in percent (``trim``, 0, an ideal DAC)
 ===================  ================================================================
 
 An unknown parameter name, an unreadable line or a missing file stops the
@@ -400,27 +401,46 @@ cycle average is taken over one CLK period. Both extremes lie inside the
 Trim coverage
 ~~~~~~~~~~~~~
 
+The trim DAC in the model is built like the transistor one: seven
+thermometer segments of eight units for the three MSBs, binary groups of 4,
+2 and 1 units for the three LSBs, and the fixed unit. Each finger has its own
+weight around 1, and a code's trip point follows the sum of the weights of
+the fingers that the code connects on each side. The trim run draws every
+weight from a gaussian with the spread given by ``+unit_sigma_pct``, once for
+the sweep and again for each yield draw. The records use 10 %, the spread in
+weak inversion that the kit's mismatch gives a 1.2/1.3 um finger (3.1 mV of
+threshold against an n UT of about 31 mV at slow). The trim sweep bench
+estimates the spread from its code steps as well: 4.0 to 11.3 %, 7.9 % on
+average, over its eight samples of the extracted cell at ss_1v08_0c (hand
+run of ``signoff sim signoff/kawa_boost.toml trim_sweep``, 26 December 2026),
+so 10 % is on the safe side.
+
 The sweep sets the pre-calibration offset from -30 to +30 mV in 0.1 mV steps
 (601 offsets), calibrates once at each with the comparator noise on, and
-counts an offset as covered when the residual offset after calibration,
-offset + LSB (code - 32 + 1/2), is at most 3 mV. The yield run draws 10,000
-offsets from a gaussian of sigma 2.58 mV, the pre-calibration sigma measured
-on the transistors at slow, and calibrates each the same way.
+counts an offset as covered when the residual offset after calibration is at
+most 3 mV. The yield run draws 10,000 offsets from a gaussian of sigma
+2.58 mV, the pre-calibration sigma measured on the transistors at slow, and
+calibrates each the same way. It also counts the draws whose DAC has every
+code step positive.
 
 ================================================  ================
 Figure (model, typical LSB 0.695 mV)              Result
 ================================================  ================
-Offsets covered                                   -24.8 to +24.8 mV
-Offsets not covered                               104 of 601, all beyond that range
+Offsets covered                                   -24.6 to +25.4 mV
+Offsets not covered                               100 of 601, all beyond that range
 Failures inside the covered range                 0
-Worst residual inside the covered range           2.91 mV
+Worst residual inside the covered range           2.95 mV
 Yield over 10,000 draws of sigma 2.58 mV          100.000 %
 Worst residual over the draws                     1.56 mV
+Draws with every code step positive               99.96 %
+Smallest code step over the draws                 -0.06 LSB
 ================================================  ================
 
 The covered range ends where the trim range ends, plus the 3 mV that the
 budget allows. The typical LSB gives a trim range of about +-22 mV, so these
-records do not stand in for the trim-range rows at slow.
+records do not stand in for the trim-range rows at slow. The old DAC of
+binary groups and 0.3 um2 fingers (about 23 % spread) had a negative step at
+the MSB in about 22 % of draws (``doc/failures/comparator.rst``).
 
 Logic testbench
 ---------------

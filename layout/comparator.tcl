@@ -8,13 +8,36 @@ cd $out
 # start from an empty cell, not from the last run's views
 file delete {*}[glob -nocomplain *.mag *.ext]
 
-# Rows are placed bottom to top, each in its own tap ring. Gate contacts
-# reach up and source/drain contacts down on Metal2 to Metal3 tracks in the
-# channel between two rows. A net used in more than one channel, and every
-# port, gets a vertical Metal4 trunk over the rows.
+# device sizes, as in cells/comparator.spice
+set finger_w 1.2
+set finger_l 1.3
+set switch_w 0.15
+set switch_l 0.13
+set tail_w 1
+set tail_l 1
+set pair_w 3.0
+set pair_units 24
+
+# array plan
+# A row holds one thermometer segment, so it is eight units wide.
+set row_units 8
+set array_gap 0.35
+set center_half 1.8
+set tap_gap 0.5
+set drain_pitch 1.0
+set gate_pitch 0.48
+set spine_pitch 0.6
+set trim_below {segment6 segment4 segment2 binary}
+set trim_above {segment1 segment3 segment5 segment7}
+set binary_slots {2 1 0 2 2 fixed 1 2}
+set fixed_lines {VSS cal_low}
+
+# logic plan
 set grid 0.005
 set pitch 0.48
 set device_gap 0.4
+# A PMOS cell carries 0.31 um of N-well on each side, so neighbours overlap it.
+set pmos_gap -0.22
 set ring_margin 0.9
 set ports {VDD VSS INP INN CKC CAL T5 T4 T3 T2 T1 T0 DEC}
 
@@ -77,43 +100,161 @@ proc cell_labels {def nf} {
     return $result
 }
 
+# read the diffusion height of a generated cell, in um from its lower edge
+proc cell_diffusion {def} {
+    set handle [open $def.mag]
+    set unit 0.01
+    set section ""
+    set ymin 1e9
+    set low 1e9
+    set high -1e9
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale 1 (\d+)} $line -> scale]} {set unit [expr {0.01 / $scale}]}
+        if {[regexp {^<< (\w+) >>} $line -> section]} {continue}
+        if {$section ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set ymin [expr {min($ymin, $y1)}]
+            if {$section in {ndiff ndiffc nmos}} {
+                set low [expr {min($low, $y1)}]
+                set high [expr {max($high, $y2)}]
+            }
+        }
+    }
+    close $handle
+    return [list [expr {($low - $ymin) * $unit}] [expr {($high - $ymin) * $unit}]]
+}
+
+proc nmos_params {w l nf up} {
+    return [list w $w l $l nf $nf guard 0 topc $up botc [expr {1 - $up}] \
+        viasrc 0 viadrn 0 viagate 0 conn_gates 0]
+}
+
 # ---------------------------------------------------------------------------
-# Device rows, bottom to top
-# Entry: instance, device, w per finger, l, nf, label map (D S G or finger
-# labels D0 G1 ...). A label not in the map takes the entry of its first letter.
+# Logic rows, bottom to top
+# Entry: instance, device, w per finger, l, nf, label map (D S G). A label not
+# in the map takes the entry of its first letter.
 # ---------------------------------------------------------------------------
 
-set logic_p_front {
+set decoder_p {
+    clear5_p    pmos 0.6 0.13 1 {D clear5 G T5 S VDD}
+    clear2_p    pmos 0.6 0.13 1 {D clear2 G T2 S VDD}
+    clear1_p    pmos 0.6 0.13 1 {D clear1 G T1 S VDD}
+    clear0_p    pmos 0.6 0.13 1 {D clear0 G T0 S VDD}
+    seg1_p1     pmos 0.6 0.13 1 {D seg1_stack1 G T5 S VDD}
+    seg1_p2     pmos 0.6 0.13 1 {D seg1_stack2 G T4 S seg1_stack1}
+    seg1_p3     pmos 0.6 0.13 1 {D segment_clear1 G T3 S seg1_stack2}
+    set1_p      pmos 0.6 0.13 1 {D segment_set1 G segment_clear1 S VDD}
+    seg2_p1     pmos 0.6 0.13 1 {D seg2_stack G T5 S VDD}
+    seg2_p2     pmos 0.6 0.13 1 {D segment_clear2 G T4 S seg2_stack}
+    set2_p      pmos 0.6 0.13 1 {D segment_set2 G segment_clear2 S VDD}
+    seg3_p1     pmos 0.6 0.13 1 {D seg3_mid G T5 S VDD}
+    seg3_p2     pmos 0.6 0.13 1 {D segment_clear3 G T4 S seg3_mid}
+    seg3_p3     pmos 0.6 0.13 1 {D segment_clear3 G T3 S seg3_mid}
+    set3_p      pmos 0.6 0.13 1 {D segment_set3 G segment_clear3 S VDD}
+    latch_high_p1 pmos 0.6 0.13 1 {D latch_high_stack G dec_low S VDD}
+    latch_high_p2 pmos 0.6 0.13 1 {D dec_high G win_plus S latch_high_stack}
+    dec_p       pmos 1 0.13 1 {D DEC G dec_low S VDD}
+    dummy_p     pmos 1 0.13 1 {D VDD G dec_high S dummy}
+    latch_low_p1  pmos 0.6 0.13 1 {D latch_low_stack G dec_high S VDD}
+    latch_low_p2  pmos 0.6 0.13 1 {D dec_low G win_minus S latch_low_stack}
+    seg5_p1     pmos 0.6 0.13 1 {D segment_clear5 G T5 S VDD}
+    seg5_p2     pmos 0.6 0.13 1 {D seg5_mid G T4 S VDD}
+    seg5_p3     pmos 0.6 0.13 1 {D segment_clear5 G T3 S seg5_mid}
+    set5_p      pmos 0.6 0.13 1 {D segment_set5 G segment_clear5 S VDD}
+    seg6_p1     pmos 0.6 0.13 1 {D segment_clear6 G T5 S VDD}
+    seg6_p2     pmos 0.6 0.13 1 {D segment_clear6 G T4 S VDD}
+    set6_p      pmos 0.6 0.13 1 {D segment_set6 G segment_clear6 S VDD}
+    seg7_p1     pmos 0.6 0.13 1 {D segment_clear7 G T5 S VDD}
+    seg7_p2     pmos 0.6 0.13 1 {D segment_clear7 G T4 S VDD}
+    seg7_p3     pmos 0.6 0.13 1 {D segment_clear7 G T3 S VDD}
+    set7_p      pmos 0.6 0.13 1 {D segment_set7 G segment_clear7 S VDD}
+}
+
+set decoder_n {
+    clear5_n    nmos 0.3 0.13 1 {D clear5 G T5 S VSS}
+    clear2_n    nmos 0.3 0.13 1 {D clear2 G T2 S VSS}
+    clear1_n    nmos 0.3 0.13 1 {D clear1 G T1 S VSS}
+    clear0_n    nmos 0.3 0.13 1 {D clear0 G T0 S VSS}
+    seg1_n1     nmos 0.3 0.13 1 {D segment_clear1 G T5 S VSS}
+    seg1_n2     nmos 0.3 0.13 1 {D segment_clear1 G T4 S VSS}
+    seg1_n3     nmos 0.3 0.13 1 {D segment_clear1 G T3 S VSS}
+    set1_n      nmos 0.3 0.13 1 {D segment_set1 G segment_clear1 S VSS}
+    seg2_n1     nmos 0.3 0.13 1 {D segment_clear2 G T5 S VSS}
+    seg2_n2     nmos 0.3 0.13 1 {D segment_clear2 G T4 S VSS}
+    set2_n      nmos 0.3 0.13 1 {D segment_set2 G segment_clear2 S VSS}
+    seg3_n1     nmos 0.3 0.13 1 {D segment_clear3 G T5 S VSS}
+    seg3_n2     nmos 0.3 0.13 1 {D segment_clear3 G T4 S seg3_stack}
+    seg3_n3     nmos 0.3 0.13 1 {D seg3_stack G T3 S VSS}
+    set3_n      nmos 0.3 0.13 1 {D segment_set3 G segment_clear3 S VSS}
+    latch_high_n1 nmos 0.3 0.13 1 {D VSS G win_plus S dec_high}
+    latch_high_n2 nmos 0.3 0.13 1 {D dec_high G dec_low S VSS}
+    dec_n       nmos 0.5 0.13 1 {D DEC G dec_low S VSS}
+    dummy_n     nmos 0.5 0.13 1 {D dummy G dec_high S VSS}
+    latch_low_n1  nmos 0.3 0.13 1 {D dec_low G win_minus S VSS}
+    latch_low_n2  nmos 0.3 0.13 1 {D dec_low G dec_high S VSS}
+    seg5_n1     nmos 0.3 0.13 1 {D seg5_stack G T5 S VSS}
+    seg5_n2     nmos 0.3 0.13 1 {D segment_clear5 G T4 S seg5_stack}
+    seg5_n3     nmos 0.3 0.13 1 {D segment_clear5 G T3 S seg5_stack}
+    set5_n      nmos 0.3 0.13 1 {D segment_set5 G segment_clear5 S VSS}
+    seg6_n1     nmos 0.3 0.13 1 {D seg6_stack G T5 S VSS}
+    seg6_n2     nmos 0.3 0.13 1 {D segment_clear6 G T4 S seg6_stack}
+    set6_n      nmos 0.3 0.13 1 {D segment_set6 G segment_clear6 S VSS}
+    seg7_n1     nmos 0.3 0.13 1 {D seg7_stack1 G T5 S VSS}
+    seg7_n2     nmos 0.3 0.13 1 {D seg7_stack2 G T4 S seg7_stack1}
+    seg7_n3     nmos 0.3 0.13 1 {D segment_clear7 G T3 S seg7_stack2}
+    set7_n      nmos 0.3 0.13 1 {D segment_set7 G segment_clear7 S VSS}
+}
+
+# clock buffers, switch drive and input switches, on both sides of the core
+set switch_p_left {
     ckc_low_p   pmos 0.6 0.13 1 {D ckc_low G CKC S VDD}
     ckc_mid_p   pmos 0.6 0.13 1 {D ckc_mid G ckc_low S VDD}
     ckc_late_p  pmos 0.6 0.13 1 {D ckc_late G ckc_mid S VDD}
     clock_p     pmos 0.6 0.13 1 {D clock G ckc_late S VDD}
-    cal_p       pmos 0.6 0.13 1 {D cal_low G CAL S VDD}
     nor_inp_p1  pmos 0.6 0.13 1 {D nor_inp_stack G CAL S VDD}
     nor_inp_p2  pmos 0.6 0.13 1 {D track_inp G CKC S nor_inp_stack}
     inv_inp_p   pmos 0.6 0.13 1 {D track_inp_low G track_inp S VDD}
-    nor_ref_p1  pmos 0.6 0.13 1 {D nor_ref_stack G cal_low S VDD}
-    nor_ref_p2  pmos 0.6 0.13 1 {D track_ref G CKC S nor_ref_stack}
-    inv_ref_p   pmos 0.6 0.13 1 {D track_ref_low G track_ref S VDD}
-    nor_minus_p1 pmos 0.6 0.13 1 {D nor_minus_stack G VSS S VDD}
-    nor_minus_p2 pmos 0.6 0.13 1 {D track_minus G CKC S nor_minus_stack}
-    inv_minus_p pmos 0.6 0.13 1 {D track_minus_low G track_minus S VDD}
     plus_inp_p  pmos 0.5 0.13 1 {D INP G track_inp_low S plus}
     plus_inn_p  pmos 0.5 0.13 1 {D plus G track_ref_low S INN}
-    minus_inn_p pmos 0.5 0.13 1 {D INN G track_minus_low S minus}
-    minus_inp_p pmos 0.5 0.13 1 {D minus G VDD S INP}
 }
 
-set logic_p_back {
-    clear5_p    pmos 0.6 0.13 1 {D clear5 G T5 S VDD}
-    clear4_p    pmos 0.6 0.13 1 {D clear4 G T4 S VDD}
-    clear3_p    pmos 0.6 0.13 1 {D clear3 G T3 S VDD}
-    clear2_p    pmos 0.6 0.13 1 {D clear2 G T2 S VDD}
-    clear1_p    pmos 0.6 0.13 1 {D clear1 G T1 S VDD}
-    clear0_p    pmos 0.6 0.13 1 {D clear0 G T0 S VDD}
-    latch_high_p1 pmos 0.6 0.13 1 {D latch_high_stack G dec_low S VDD}
-    latch_high_p2 pmos 0.6 0.13 1 {D dec_high G win_plus S latch_high_stack}
-    dec_p       pmos 1 0.13 1 {D DEC G dec_low S VDD}
+set switch_p_right {
+    minus_inn_p pmos 0.5 0.13 1 {D INN G track_minus_low S minus}
+    minus_inp_p pmos 0.5 0.13 1 {D minus G VDD S INP}
+    inv_minus_p pmos 0.6 0.13 1 {D track_minus_low G track_minus S VDD}
+    nor_minus_p2 pmos 0.6 0.13 1 {D track_minus G CKC S nor_minus_stack}
+    nor_minus_p1 pmos 0.6 0.13 1 {D nor_minus_stack G VSS S VDD}
+    inv_ref_p   pmos 0.6 0.13 1 {D track_ref_low G track_ref S VDD}
+    nor_ref_p2  pmos 0.6 0.13 1 {D track_ref G CKC S nor_ref_stack}
+    nor_ref_p1  pmos 0.6 0.13 1 {D nor_ref_stack G cal_low S VDD}
+    cal_p       pmos 0.6 0.13 1 {D cal_low G CAL S VDD}
+}
+
+set switch_n_left {
+    ckc_low_n   nmos 0.3 0.13 1 {D ckc_low G CKC S VSS}
+    ckc_mid_n   nmos 0.3 0.13 1 {D ckc_mid G ckc_low S VSS}
+    ckc_late_n  nmos 0.3 0.13 1 {D ckc_late G ckc_mid S VSS}
+    clock_n     nmos 0.3 0.13 1 {D clock G ckc_late S VSS}
+    nor_inp_n1  nmos 0.3 0.13 1 {D track_inp G CKC S VSS}
+    nor_inp_n2  nmos 0.3 0.13 1 {D track_inp G CAL S VSS}
+    inv_inp_n   nmos 0.3 0.13 1 {D track_inp_low G track_inp S VSS}
+    plus_inp_n  nmos 0.5 0.13 1 {D INP G track_inp S plus}
+    plus_inn_n  nmos 0.5 0.13 1 {D plus G track_ref S INN}
+}
+
+set switch_n_right {
+    minus_inn_n nmos 0.5 0.13 1 {D INN G track_minus S minus}
+    minus_inp_n nmos 0.5 0.13 1 {D minus G VSS S INP}
+    inv_minus_n nmos 0.3 0.13 1 {D track_minus_low G track_minus S VSS}
+    nor_minus_n1 nmos 0.3 0.13 1 {D track_minus G CKC S VSS}
+    nor_minus_n2 nmos 0.3 0.13 1 {D track_minus G VSS S VSS}
+    inv_ref_n   nmos 0.3 0.13 1 {D track_ref_low G track_ref S VSS}
+    nor_ref_n1  nmos 0.3 0.13 1 {D track_ref G CKC S VSS}
+    nor_ref_n2  nmos 0.3 0.13 1 {D track_ref G cal_low S VSS}
+    cal_n       nmos 0.3 0.13 1 {D cal_low G CAL S VSS}
+}
+
+# StrongARM core, mirrored about the middle
+set core_p {
     win_plus_p  pmos 0.15 0.26 1 {D win_plus G out_plus S VDD}
     reset_drain_plus  pmos 0.3 0.13 1 {D drain_plus G clock S VDD}
     reset_out_plus    pmos 0.3 0.13 1 {D VDD G clock S out_plus}
@@ -122,135 +263,29 @@ set logic_p_back {
     reset_out_minus   pmos 0.3 0.13 1 {D out_minus G clock S VDD}
     reset_drain_minus pmos 0.3 0.13 1 {D VDD G clock S drain_minus}
     win_minus_p pmos 0.15 0.26 1 {D VDD G out_minus S win_minus}
-    dummy_p     pmos 1 0.13 1 {D VDD G dec_high S dummy}
-    latch_low_p1  pmos 0.6 0.13 1 {D latch_low_stack G dec_high S VDD}
-    latch_low_p2  pmos 0.6 0.13 1 {D dec_low G win_minus S latch_low_stack}
 }
 
-set logic_n_front {
-    ckc_low_n   nmos 0.3 0.13 1 {D ckc_low G CKC S VSS}
-    ckc_mid_n   nmos 0.3 0.13 1 {D ckc_mid G ckc_low S VSS}
-    ckc_late_n  nmos 0.3 0.13 1 {D ckc_late G ckc_mid S VSS}
-    clock_n     nmos 0.3 0.13 1 {D clock G ckc_late S VSS}
-    cal_n       nmos 0.3 0.13 1 {D cal_low G CAL S VSS}
-    nor_inp_n1  nmos 0.3 0.13 1 {D track_inp G CKC S VSS}
-    nor_inp_n2  nmos 0.3 0.13 1 {D track_inp G CAL S VSS}
-    inv_inp_n   nmos 0.3 0.13 1 {D track_inp_low G track_inp S VSS}
-    nor_ref_n1  nmos 0.3 0.13 1 {D track_ref G CKC S VSS}
-    nor_ref_n2  nmos 0.3 0.13 1 {D track_ref G cal_low S VSS}
-    inv_ref_n   nmos 0.3 0.13 1 {D track_ref_low G track_ref S VSS}
-    nor_minus_n1 nmos 0.3 0.13 1 {D track_minus G CKC S VSS}
-    nor_minus_n2 nmos 0.3 0.13 1 {D track_minus G VSS S VSS}
-    inv_minus_n nmos 0.3 0.13 1 {D track_minus_low G track_minus S VSS}
-    plus_inp_n  nmos 0.5 0.13 1 {D INP G track_inp S plus}
-    plus_inn_n  nmos 0.5 0.13 1 {D plus G track_ref S INN}
-    minus_inn_n nmos 0.5 0.13 1 {D INN G track_minus S minus}
-    minus_inp_n nmos 0.5 0.13 1 {D minus G VSS S INP}
-}
-
-set logic_n_back {
-    clear5_n    nmos 0.3 0.13 1 {D clear5 G T5 S VSS}
-    clear4_n    nmos 0.3 0.13 1 {D clear4 G T4 S VSS}
-    clear3_n    nmos 0.3 0.13 1 {D clear3 G T3 S VSS}
-    clear2_n    nmos 0.3 0.13 1 {D clear2 G T2 S VSS}
-    clear1_n    nmos 0.3 0.13 1 {D clear1 G T1 S VSS}
-    clear0_n    nmos 0.3 0.13 1 {D clear0 G T0 S VSS}
-    dec_n       nmos 0.5 0.13 1 {D DEC G dec_low S VSS}
-    tail        nmos 0.3 3 1 {D tail G clock S VSS}
-    win_plus_n  nmos 0.15 0.13 1 {D win_plus G out_plus S VSS}
-    latch_n_plus  nmos 1 0.5 1 {D out_plus G out_minus S drain_plus}
-    latch_n_minus nmos 1 0.5 1 {D drain_minus G out_plus S out_minus}
-    win_minus_n nmos 0.15 0.13 1 {D VSS G out_minus S win_minus}
-    latch_high_n1 nmos 0.3 0.13 1 {D VSS G win_plus S dec_high}
-    latch_high_n2 nmos 0.3 0.13 1 {D dec_high G dec_low S VSS}
-    latch_low_n1  nmos 0.3 0.13 1 {D dec_low G win_minus S VSS}
-    latch_low_n2  nmos 0.3 0.13 1 {D dec_low G dec_high S VSS}
-    dummy_n     nmos 0.5 0.13 1 {D dummy G dec_high S VSS}
-}
-
-# finger drain switches, the same order in both rows, dummies at the ends
-set switch_dummy {nmos 0.2 0.13 1 {D VSS G VSS S VSS}}
-set switches_minus [list switch_minus_left {*}$switch_dummy]
-set switches_plus [list switch_plus_left {*}$switch_dummy]
-foreach bit {5 4 3 2 1 0} {
-    set fingers [expr {1 << $bit}]
-    lappend switches_minus connect${bit}_minus nmos 0.2 0.13 $fingers \
-        [list D drain_minus G T$bit S group_minus$bit]
-    lappend switches_plus connect${bit}_plus nmos 0.2 0.13 $fingers \
-        [list D drain_plus G clear$bit S group_plus$bit]
-}
-lappend switches_minus connect_fixed nmos 0.2 0.13 1 {D drain_minus G cal_low S group_fixed}
-lappend switches_plus connect_dummy nmos 0.2 0.13 1 {D drain_plus G VSS S group_dummy}
-lappend switches_minus switch_minus_right {*}$switch_dummy
-lappend switches_plus switch_plus_right {*}$switch_dummy
-
-# trim units on a 4 x 16 grid, point symmetric about the centre
-# Half position p (rows 0 and 1) takes its array from the trailing zeros of
-# p + 1, so the halves hold 16, 8, 4, 2 and 1 pairs of units; the last pair is
-# the LSB unit and the fixed half-LSB unit next to the centre. Each unit is a
-# plus and a minus finger on a shared tail source, and the finger order flips
-# between neighbours and between mirror positions.
-proc trim_group {row column} {
-    if {$row >= 2} {
-        set row [expr {3 - $row}]
-        set column [expr {15 - $column}]
-        set mirrored 1
-    } else {
-        set mirrored 0
-    }
-    set p [expr {16 * $row + ($column ^ 8)}]
-    set zeros 0
-    for {set k [expr {$p + 1}]} {$k % 2 == 0} {set k [expr {$k / 2}]} {incr zeros}
-    if {$zeros == 5} {
-        return [expr {$mirrored ? "fixed" : "0"}]
-    }
-    return [expr {5 - $zeros}]
-}
-
-proc trim_row {row} {
-    set unit_dummy {nmos 0.6 0.5 2 {D VSS G VSS S VSS}}
-    set entries [list trim${row}_left {*}$unit_dummy]
-    for {set column 0} {$column < 16} {incr column} {
-        set group [trim_group $row $column]
-        if {$group eq "fixed"} {
-            set drain_plus group_dummy
-            set drain_minus group_fixed
-        } else {
-            set drain_plus group_plus$group
-            set drain_minus group_minus$group
-        }
-        set flip [expr {($row + $column + ($row >= 2)) % 2}]
-        if {$flip} {
-            set map [list D0 $drain_minus G0 minus D1 $drain_plus G1 plus S tail]
-        } else {
-            set map [list D0 $drain_plus G0 plus D1 $drain_minus G1 minus S tail]
-        }
-        lappend entries trim${row}_$column nmos 0.6 0.5 2 $map
-    }
-    lappend entries trim${row}_right {*}$unit_dummy
-    return $entries
-}
-
-# input pair as A B B A units of two fingers, dummies at the ends
-set pair_dummy {nmos 3.65 0.5 2 {D VSS G VSS S VSS}}
-set pair_plus {nmos 3.65 0.5 2 {D drain_plus G plus S tail}}
-set pair_minus {nmos 3.65 0.5 2 {D drain_minus G minus S tail}}
-set pair [list pair_left {*}$pair_dummy pair_plus_a {*}$pair_plus \
-    pair_minus_a {*}$pair_minus pair_minus_b {*}$pair_minus \
-    pair_plus_b {*}$pair_plus pair_right {*}$pair_dummy]
+# The tail takes two fingers with its drain in the middle, so both latch
+# sources see the same neighbour.
+set core_n [list \
+    win_plus_n  nmos 0.15 0.13 1 {D win_plus G out_plus S VSS} \
+    latch_n_plus  nmos 1 0.5 1 {D out_plus G out_minus S drain_plus} \
+    tail nmos [expr {$tail_w / 2.0}] $tail_l 2 {D VSS G clock S tail} \
+    latch_n_minus nmos 1 0.5 1 {D drain_minus G out_plus S out_minus} \
+    win_minus_n nmos 0.15 0.13 1 {D VSS G out_minus S win_minus}]
 
 set rows [list \
-    logic_p_front pmos $logic_p_front \
-    logic_n_front nmos $logic_n_front \
-    logic_p_back pmos $logic_p_back \
-    logic_n_back nmos $logic_n_back \
-    switch_minus nmos $switches_minus \
-    switch_plus nmos $switches_plus \
-    trim0 nmos [trim_row 0] \
-    trim1 nmos [trim_row 1] \
-    pair nmos $pair \
-    trim2 nmos [trim_row 2] \
-    trim3 nmos [trim_row 3]]
+    decoder_p pmos $decoder_p \
+    decoder_n nmos $decoder_n \
+    front_p pmos [concat $switch_p_left $core_p $switch_p_right] \
+    front_n nmos [concat $switch_n_left $core_n $switch_n_right]]
+
+set partners {drain_plus drain_minus plus minus out_plus out_minus win_plus win_minus}
+set partner [dict create]
+foreach {a b} $partners {
+    dict set partner $a $b
+    dict set partner $b $a
+}
 
 # ---------------------------------------------------------------------------
 # Place the devices
@@ -264,7 +299,24 @@ proc net_of {map label} {
     return [dict get $map [string index $label 0]]
 }
 
-# place each row at a scratch height, centred on x = 0
+# one array device of each kind, far away, to read its shape
+set kinds [dict create]
+foreach up {1 0} {
+    dict set kinds unit$up [list 2 [nmos_params $finger_w $finger_l 2 $up]]
+    dict set kinds wide$up [list 2 [nmos_params $pair_w $finger_l 2 $up]]
+    dict set kinds pair$up [list 2 [nmos_params $switch_w $switch_l 2 $up]]
+    dict set kinds single$up [list 1 [nmos_params $switch_w $switch_l 1 $up]]
+}
+set k 0
+dict for {kind entry} $kinds {
+    lassign $entry nf params
+    set x [expr {-1000 + 20 * $k}]
+    box values ${x}um -1000um ${x}um -1000um
+    magic::gencell sg13g2::sg13_lv_nmos prototype_$kind {*}$params
+    incr k
+}
+
+# place each logic row at a scratch height, centred on x = 0
 set row_count [expr {[llength $rows] / 3}]
 set scratch 100.0
 set r 0
@@ -272,14 +324,16 @@ foreach {row type entries} $rows {
     puts "placing row $row"
     set width 0.0
     set y0 [expr {$r * $scratch}]
+    set gap [expr {$type eq "pmos" ? $pmos_gap : $device_gap}]
     foreach {name device w l nf map} $entries {
         box values [snap $width]um ${y0}um [snap $width]um ${y0}um
         magic::gencell sg13g2::sg13_lv_$device $name w $w l $l nf $nf guard 0 \
             topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0
         select cell $name
         lassign [box values] bx1 by1 bx2 by2
-        set width [expr {$bx2 + $device_gap}]
+        set width [expr {$bx2 + $gap}]
     }
+    set width [expr {$width - $gap + $device_gap}]
     set shift [snap [expr {-($width - $device_gap) / 2.0}]]
     set top 0.0
     set placed {}
@@ -298,12 +352,163 @@ foreach {row type entries} $rows {
     incr r
 }
 
-# write the generated cells, so their labels can be read
+# write the generated cells, so their shapes and labels can be read
 select clear
 writeall force
 
+# read the array shapes, then drop the samples
+dict for {kind entry} $kinds {
+    lassign $entry nf params
+    select cell prototype_$kind
+    lassign [box values] bx1 by1 bx2 by2
+    set def [instance list celldef prototype_$kind]
+    set shape_def($kind) $def
+    set shape_width($kind) [expr {$bx2 - $bx1}]
+    set shape_height($kind) [expr {$by2 - $by1}]
+    lassign [cell_diffusion $def] diff_low($kind) diff_high($kind)
+    set shape_labels($kind) [dict create]
+    foreach {text lx ly} [cell_labels $def $nf] {
+        if {![dict exists $shape_labels($kind) $text]} {
+            dict set shape_labels($kind) $text [list $lx $ly]
+        }
+    }
+    delete
+}
+select clear
+
 # ---------------------------------------------------------------------------
-# Terminals and track plan
+# Array columns
+# Each half row runs from the centre out: a single switch, then units with a
+# shared-drain switch pair between neighbours, a single switch, a dummy unit
+# and the edge tap. The right half mirrors the left one with plus and minus
+# exchanged, so each side has the same switches and drains.
+# ---------------------------------------------------------------------------
+
+set unit_width $shape_width(unit1)
+set half [expr {$row_units / 2}]
+set last_slot [expr {$row_units - 1}]
+set slot_x [dict create]
+set left_switches {}
+set x [expr {-$center_half - $shape_width(single1)}]
+lappend left_switches single $x [expr {$half - 1}] -1
+for {set j [expr {$half - 1}]} {$j >= 0} {incr j -1} {
+    set x [expr {$x - $array_gap - $unit_width}]
+    dict set slot_x $j $x
+    if {$j > 0} {
+        set x [expr {$x - $array_gap - $shape_width(pair1)}]
+        lappend left_switches pair $x [expr {$j - 1}] $j
+    }
+}
+set x [expr {$x - $array_gap - $shape_width(single1)}]
+lappend left_switches single $x -1 0
+set dummy_x [expr {$x - $array_gap - $unit_width}]
+set edge_x [expr {$dummy_x - $tap_gap - 0.15}]
+
+proc mirror_slot {slot} {
+    global last_slot
+    return [expr {$slot < 0 ? -1 : $last_slot - $slot}]
+}
+
+set switches $left_switches
+foreach {kind x left right} $left_switches {
+    lappend switches $kind [expr {-$x - $shape_width(${kind}1)}] [mirror_slot $right] [mirror_slot $left]
+}
+for {set j 0} {$j < $half} {incr j} {
+    dict set slot_x [mirror_slot $j] [expr {-[dict get $slot_x $j] - $unit_width}]
+}
+
+# plus finger on the left (N) or on the right (M)
+proc orient {slot} {
+    global last_slot
+    return [expr {min($slot, $last_slot - $slot) % 2 ? "M" : "N"}]
+}
+
+# side of the drain at one end of a unit
+proc drain_side {slot end} {
+    set normal [expr {[orient $slot] eq "N"}]
+    return [expr {($end eq "left") == $normal ? "plus" : "minus"}]
+}
+
+# ---------------------------------------------------------------------------
+# Array rows, bottom to top, with the input pair in the middle
+# ---------------------------------------------------------------------------
+
+proc slot_lines {group} {
+    global fixed_lines
+    switch -glob -- $group {
+        fixed {return $fixed_lines}
+        segment4 {return {clear5 T5}}
+        segment* {
+            set s [string range $group 7 end]
+            return [list segment_clear$s segment_set$s]
+        }
+        default {return [list clear$group T$group]}
+    }
+}
+
+set pair_rows [expr {($pair_units + $row_units - 1) / $row_units}]
+set missing [expr {$pair_rows * $row_units - $pair_units}]
+set array_rows {}
+foreach kind $trim_below {lappend array_rows $kind}
+for {set k 0} {$k < $pair_rows} {incr k} {lappend array_rows pair}
+foreach kind $trim_above {lappend array_rows $kind}
+set array_count [llength $array_rows]
+
+# slot groups of each row; a pair row short of units leaves its outer slots empty
+set middle_pair [expr {[llength $trim_below] + $pair_rows / 2}]
+for {set r 0} {$r < $array_count} {incr r} {
+    set kind [lindex $array_rows $r]
+    set groups {}
+    for {set s 0} {$s < $row_units} {incr s} {
+        if {$kind eq "binary"} {
+            lappend groups [lindex $binary_slots $s]
+        } else {
+            lappend groups $kind
+        }
+    }
+    if {$kind eq "pair" && $r == $middle_pair} {
+        for {set k 0} {$k < $missing} {incr k} {
+            set s [expr {$k % 2 ? $last_slot - $k / 2 : $k / 2}]
+            lset groups $s empty
+        }
+    }
+    set row_groups($r) $groups
+    set row_lines($r) {}
+    if {$kind ne "pair"} {
+        foreach group $groups {
+            foreach net [slot_lines $group] {
+                if {[lsearch $row_lines($r) $net] < 0} {lappend row_lines($r) $net}
+            }
+        }
+    }
+}
+
+# gates up in even rows, so two rows share each drain and each gate channel
+proc row_up {r} {return [expr {$r % 2 == 0}]}
+
+for {set c 0} {$c <= $array_count} {incr c} {
+    if {$c % 2 == 0} {
+        set nets [expr {($c / 2) % 2 ? {drain_minus drain_plus} : {drain_plus drain_minus}}]
+        set channel_pitch($c) $drain_pitch
+    } else {
+        set nets $row_lines([expr {$c - 1}])
+        lappend nets {*}[expr {(($c - 1) / 2) % 2 ? {minus plus} : {plus minus}}]
+        if {$c < $array_count} {lappend nets {*}$row_lines($c)}
+        set channel_pitch($c) $gate_pitch
+    }
+    set channel_nets($c) $nets
+}
+
+# switch gate lines, each fed from the logic by a trunk over the array
+set array_lines {}
+for {set r 0} {$r < $array_count} {incr r} {
+    foreach net $row_lines($r) {
+        if {$net ne "VSS" && [lsearch $array_lines $net] < 0} {lappend array_lines $net}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Logic terminals and track plan
 # Heights stay relative to the row base until the channels are sized. A gate
 # via sits 0.3 um above the row and a source/drain via 0.3 um below it.
 # ---------------------------------------------------------------------------
@@ -343,101 +548,83 @@ foreach {net x channel ly} $stubs {
     dict lappend net_xs $net $x
 }
 
-# The StrongARM turns any difference in coupling between its two sides into
-# offset and into a code-dependent trim step. Each side's net and its partner
-# run on neighbouring tracks and trunks of equal length, between VSS shields.
-# The tail and the internal clock get shields of their own.
-set partners {plus minus drain_plus drain_minus out_plus out_minus
-    win_plus win_minus group_dummy group_fixed}
-foreach bit {0 1 2 3 4 5} {lappend partners group_plus$bit group_minus$bit}
-set lonely {tail clock}
-set partner [dict create]
-foreach {a b} $partners {
-    dict set partner $a $b
-    dict set partner $b $a
-}
+# fix the trunks of the array nets, which rise through the array as spines
+# between VSS shields
+set spine_x [dict create plus -3 drain_plus -1 tail 0 drain_minus 1 minus 3]
+dict for {net k} $spine_x {dict set spine_x $net [snap [expr {$k * $spine_pitch}]]}
+set shield [snap [expr {2 * $spine_pitch}]]
+set trunk_x $spine_x
+dict set trunk_x VSS -$shield
+dict set trunk_x shield $shield
+set inn_x -10.0
+dict set trunk_x INN $inn_x
 
-# put a trunk over the rows near the middle of each net
+# place the other trunks near the middle of their contacts, partners mirrored
 proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
 }
-set trunk_nets {}
-dict for {net channels} $net_channels {
-    if {[llength $channels] > 1 || [lsearch $ports $net] >= 0} {
-        lappend trunk_nets $net
-        if {[dict exists $partner $net]} {lappend trunk_nets [dict get $partner $net]}
+
+# A gate line's trunk drops into the array, clear of the spines and edge lines.
+# Partners keep two pitches to any other trunk, so both see the same neighbours.
+proc free_place {x {net ""}} {
+    global trunk_x pitch array_lines edge_x partner
+    if {[lsearch $array_lines $net] >= 0 && (abs($x) < 2.6 || abs($x) > -$edge_x - 0.8)} {return 0}
+    dict for {used xu} $trunk_x {
+        set clearance [expr {[dict exists $partner $used] != [dict exists $partner $net] ? 2 : 1}]
+        if {abs($xu - $x) < $clearance * $pitch - 0.001} {return 0}
     }
-}
-set trunk_nets [lsort -unique $trunk_nets]
-set wanted {}
-foreach net $trunk_nets {
-    if {[dict exists $partner $net]} {
-        set other [dict get $partner $net]
-        if {[string compare $net $other] > 0} {continue}
-        set xs [concat [dict get $net_xs $net] [dict get $net_xs $other]]
-        lappend wanted [list [list $net $other] [mean $xs] 1]
-    } else {
-        lappend wanted [list [list $net] [mean [dict get $net_xs $net]] \
-            [expr {[lsearch $lonely $net] >= 0}]]
-    }
-}
-# Shields sit one pitch from the nets they guard. One free place more cut the
-# coupling but lengthened every route, and the drain nodes gained capacitance.
-set clearance 1
-set trunk_x [dict create]
-set shield_x {}
-set last -1e9
-set last_wide 0
-foreach item [lsort -real -index 1 $wanted] {
-    lassign $item nets x wide
-    set x [expr {$x - $pitch * ([llength $nets] - 1) / 2.0}]
-    if {$wide} {
-        if {!$last_wide || $x - $clearance * $pitch > $last + $pitch} {
-            set last [snap [expr {max($x - $clearance * $pitch, $last + $pitch)}]]
-            lappend shield_x $last
-        }
-        set x [expr {$last + $clearance * $pitch}]
-    } else {
-        set x [snap [expr {max($x, $last + $pitch)}]]
-    }
-    foreach net $nets {
-        dict set trunk_x $net [snap $x]
-        set last [snap $x]
-        set x [expr {$x + $pitch}]
-    }
-    if {$wide} {
-        set last [snap [expr {$last + $clearance * $pitch}]]
-        lappend shield_x $last
-    }
-    set last_wide $wide
+    return 1
 }
 
-# pack each half channel: the pairs and lonely nets first, each on tracks of
-# their own between VSS shield tracks, then the rest, where nets whose spans
-# do not overlap share a track
+set wanted {}
+dict for {net channels} $net_channels {
+    if {[dict exists $trunk_x $net]} {continue}
+    if {[llength $channels] > 1 || [lsearch $ports $net] >= 0 || [lsearch $array_lines $net] >= 0} {
+        lappend wanted [list $net [mean [dict get $net_xs $net]]]
+    }
+}
+set wanted [concat [lsearch -all -inline -index 0 -regexp $wanted {^(out|win)_}] \
+    [lsearch -all -inline -index 0 -not -regexp $wanted {^(out|win)_}]]
+foreach item $wanted {
+    lassign $item net x
+    if {[dict exists $trunk_x $net]} {continue}
+    if {[dict exists $partner $net]} {
+        set other [dict get $partner $net]
+        set distance [snap [expr {abs($x - [mean [dict get $net_xs $other]]) / 2.0}]]
+        while {![free_place $distance $net] || ![free_place -$distance $net]} {
+            set distance [snap [expr {$distance + $grid * 10}]]
+        }
+        set sign [expr {$x < 0 ? -1 : 1}]
+        dict set trunk_x $net [snap [expr {$sign * $distance}]]
+        dict set trunk_x $other [snap [expr {-$sign * $distance}]]
+        continue
+    }
+    set x [snap $x]
+    for {set k 0} {1} {incr k} {
+        set candidate [snap [expr {$x + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch / 2}]]
+        if {[free_place $candidate $net]} {break}
+    }
+    dict set trunk_x $net $candidate
+}
+
+# pack each half channel: partners nested about the drain pair, so each net
+# has a neighbour of its own side, then a free track, then the rest, where
+# nets whose spans do not overlap share a track
 proc pack {spans} {
-    global partner lonely clearance
-    set result [dict create]
-    set shields {}
-    set k 0
-    foreach item [lsort -index 0 $spans] {
-        set net [lindex $item 0]
-        if {[dict exists $result $net]} {continue}
-        if {[dict exists $partner $net] && [lsearch -index 0 $spans [dict get $partner $net]] >= 0} {
-            lappend shields $k
-            dict set result $net [incr k $clearance]
-            dict set result [dict get $partner $net] [incr k]
-            incr k $clearance
-        } elseif {[dict exists $partner $net] || [lsearch $lonely $net] >= 0} {
-            lappend shields $k
-            dict set result $net [incr k $clearance]
-            incr k $clearance
+    global partners
+    set nested {}
+    foreach {plus minus} $partners {
+        if {[lsearch -index 0 $spans $plus] >= 0 && [lsearch -index 0 $spans $minus] >= 0} {
+            set nested [concat [list $minus] $nested [list $plus]]
         }
     }
-    if {$k > 0} {
-        lappend shields $k
+    set result [dict create]
+    set k 0
+    foreach net $nested {
+        dict set result $net $k
         incr k
     }
+    if {$k > 0} {incr k}
     set first $k
     set ends {}
     foreach item [lsort -real -index 1 $spans] {
@@ -448,7 +635,7 @@ proc pack {spans} {
         if {$slot == [llength $ends]} {lappend ends $right} else {lset ends $slot $right}
         dict set result $net [expr {$first + $slot}]
     }
-    return [list $result [expr {$first + [llength $ends]}] [lsort -unique -integer $shields]]
+    return [list $result [expr {$first + [llength $ends]}]]
 }
 
 set spans [dict create]
@@ -489,7 +676,7 @@ foreach channel [dict keys $spans] {
         dict set extent $net [list $left $right]
         lappend items [list $net $left $right]
     }
-    lassign [pack $items] slot($channel) count($channel) shield_slots($channel)
+    lassign [pack $items] slot($channel) count($channel)
     set extent_of($channel) $extent
 }
 for {set r 0} {$r < $row_count} {incr r} {
@@ -498,38 +685,22 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 }
 
-# size the channels, with the trim rows at mirrored distances from the pair
 for {set r 0} {$r <= $row_count} {incr r} {
     set tracks 0
     if {$r > 0} {incr tracks $count(up[expr {$r - 1}])}
     if {$r < $row_count} {incr tracks $count(low$r)}
     set channel_height($r) [expr {$tracks * $pitch + 1.2}]
 }
-set r 0
-foreach {row type entries} $rows {
-    set row_number($row) $r
-    incr r
-}
-foreach {a b} [list $row_number(pair) [expr {$row_number(pair) + 1}] \
-                    $row_number(trim1) $row_number(trim3)] {
-    set height [expr {max($channel_height($a), $channel_height($b))}]
-    set channel_height($a) $height
-    set channel_height($b) $height
-}
+puts "[dict size $trunk_x] trunks"
 for {set r 0} {$r <= $row_count} {incr r} {
     puts [format "channel %d: %.2f um" $r $channel_height($r)]
 }
-puts "[dict size $trunk_x] trunks"
 
 # ---------------------------------------------------------------------------
-# Final heights: channel, ring, vias, devices, vias, ring
+# Logic heights: channel, ring, vias, devices, vias, ring
 # ---------------------------------------------------------------------------
 
-# The decoupling sits below the rows, with the INN contact above it.
-set cap_pitch 20.0
-set cap_top [expr {$cap_pitch + 19.2}]
-set y_inn [expr {$cap_top + 2.5}]
-set y [expr {$y_inn + 1.8}]
+set y 0.0
 for {set r 0} {$r < $row_count} {incr r} {
     set channel_bottom $y
     set y [expr {$y + $channel_height($r)}]
@@ -544,7 +715,9 @@ for {set r 0} {$r < $row_count} {incr r} {
     set ring_top($r) [expr {$gate_via($r) + 0.75}]
     set y $ring_top($r)
 }
-set first_up([expr {$row_count - 1}]) [expr {$y + 0.45}]
+set last_row [expr {$row_count - 1}]
+set first_up($last_row) [expr {$y + 0.45}]
+set logic_top [expr {$first_up($last_row) + $count(up$last_row) * $pitch + 0.3}]
 
 proc track_y {channel net} {
     global slot
@@ -575,7 +748,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 select clear
 
 # ---------------------------------------------------------------------------
-# Rings, contact straps, stubs, tracks and trunks
+# Logic rings, contact straps, stubs, tracks
 # ---------------------------------------------------------------------------
 
 proc ring {type x1 y1 x2 y2} {
@@ -639,88 +812,322 @@ foreach channel [array names extent_of] {
     }
 }
 
-# draw shield tracks across every row and shield trunks over them
-set shield_left 0.0
-set shield_right 0.0
-for {set r 0} {$r < $row_count} {incr r} {
-    set shield_left [expr {min($shield_left, -$ring_x($r))}]
-    set shield_right [expr {max($shield_right, $ring_x($r))}]
+# ---------------------------------------------------------------------------
+# Array heights
+# Each channel holds its tracks between 0.35 um clearances to the rows.
+# ---------------------------------------------------------------------------
+
+set array_bottom [expr {$logic_top + 0.3}]
+set join_y [expr {$array_bottom + 0.2}]
+set y [expr {$array_bottom + 0.3}]
+# pair rows hold the wider pair fingers, the others the trim unit
+proc row_shape {r} {
+    global array_rows
+    return [expr {[lindex $array_rows $r] eq "pair" ? "wide" : "unit"}][row_up $r]
 }
-foreach xs [concat $shield_x [dict values $trunk_x]] {
-    set shield_left [expr {min($shield_left, $xs - 0.3)}]
-    set shield_right [expr {max($shield_right, $xs + 0.3)}]
-}
-set shield_ys {}
-foreach channel [array names shield_slots] {
-    foreach k $shield_slots($channel) {
-        set ty [slot_y $channel $k]
-        rect m3 $shield_left [expr {$ty - 0.1}] $shield_right [expr {$ty + 0.1}]
-        lappend shield_ys $ty
-        foreach xs [concat $shield_x [list [dict get $trunk_x VSS]]] {
-            via via3 m3 h m4 v $xs $ty
-        }
-        dict lappend trunk_span VSS $ty
+for {set c 0} {$c <= $array_count} {incr c} {
+    set first [expr {$y + 0.35}]
+    set k 0
+    foreach net $channel_nets($c) {
+        set array_track($c,$net) [expr {$first + $k * $channel_pitch($c)}]
+        incr k
+    }
+    set y [expr {$first + ($k - 1) * $channel_pitch($c) + 0.35}]
+    if {$c < $array_count} {
+        set up [row_up $c]
+        set shape [row_shape $c]
+        set diff_bottom($c) [expr {$y + $diff_low($shape)}]
+        set row_diffusion($c) [expr {$diff_high($shape) - $diff_low($shape)}]
+        set y [expr {$y + $shape_height($shape)}]
     }
 }
-set shield_bottom [tcl::mathfunc::min {*}$shield_ys]
-set shield_top [tcl::mathfunc::max {*}$shield_ys]
-foreach xs $shield_x {
-    rect m4 [expr {$xs - 0.1}] [expr {$shield_bottom - 0.15}] [expr {$xs + 0.1}] [expr {$shield_top + 0.15}]
+set array_top [expr {$y + 0.2}]
+puts [format "logic %.1f um, array %.1f um" $logic_top [expr {$array_top - $array_bottom}]]
+set top_bar [expr {$array_top + 0.3}]
+
+# ---------------------------------------------------------------------------
+# Array devices and their local wiring
+# ---------------------------------------------------------------------------
+
+proc place {name kind x y} {
+    global kinds
+    lassign [dict get $kinds $kind] nf params
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::sg13_lv_nmos $name {*}$params
+}
+
+proc label_at {kind label x y} {
+    global shape_labels
+    lassign [dict get $shape_labels($kind) $label] lx ly
+    return [list [expr {$x + $lx}] [expr {$y + $ly}]]
+}
+
+# Metal1 from a contact to its track, with the via on the track
+set array_stubs [dict create]
+proc stub {net x y channel} {
+    global array_track array_stubs
+    set ty $array_track($channel,$net)
+    set end [expr {$ty > $y ? $ty + 0.15 : $ty - 0.15}]
+    rect m1 [expr {$x - 0.1}] [expr {min($y, $end)}] [expr {$x + 0.1}] [expr {max($y, $end)}]
+    via via1 m1 s m2 h $x $ty
+    dict lappend array_stubs $channel,$net $x
+}
+
+# A finger and its narrower switch cannot share diffusion as the generators
+# draw them, since the switch gate would end 0.04 um from the finger's
+# diffusion. A Metal1 strap at the contact's own height joins them instead.
+proc strap {x1 x2 y} {
+    rect m1 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.08}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.08}]
+}
+
+# a tap to a Metal3 line, with a Metal2 pad long enough for its minimum area
+proc tap_via {x y} {
+    via via1 m1 s m2 s $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via2 m2 s m3 v $x $y
+}
+
+# a tap further up to a Metal4 line, the Metal3 pad stretched outwards
+proc tap_stack {x y} {
+    tap_via $x $y
+    set outer [expr {$x < 0 ? $x - 0.65 : $x + 0.65}]
+    rect m3 [expr {min($x, $outer) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $outer) + 0.1}] [expr {$y + 0.1}]
+    via via3 m3 v m4 v $x $y
+}
+
+# a source column to the row's tail line
+proc tail_via {x y} {
+    via via1 m1 v m2 s $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via2 m2 s m3 h $x $y
+}
+
+# tie a dummy unit's gates and diffusion to the edge tap
+proc tie_dummy {kind x y up} {
+    global edge_x
+    lassign [label_at $kind G0 $x $y] gx gy
+    lassign [label_at $kind D0 $x $y] d0x
+    lassign [label_at $kind D1 $x $y] d1x
+    set y_low [expr {$up ? $gy - 0.55 : $gy - 0.08}]
+    set y_high [expr {$up ? $gy + 0.08 : $gy + 0.55}]
+    set inner [expr {$x < 0 ? $d1x + 0.13 : $d0x - 0.13}]
+    set outer [expr {$x < 0 ? $edge_x - 0.15 : -$edge_x + 0.15}]
+    rect m1 [expr {min($inner, $outer)}] $y_low [expr {max($inner, $outer)}] $y_high
+}
+
+for {set r 0} {$r < $array_count} {incr r} {
+    set kind [lindex $array_rows $r]
+    set up [row_up $r]
+    set gate_channel [expr {$up ? $r + 1 : $r}]
+    set drain_channel [expr {$up ? $r : $r + 1}]
+    set yb $diff_bottom($r)
+    set shape [row_shape $r]
+    set diffusion $row_diffusion($r)
+    set unit_y [expr {$yb - $diff_low($shape)}]
+    set tail_y [expr {$yb + $diffusion / 2.0}]
+    set tail_xs [dict get $spine_x tail]
+    puts "placing array row $r, $kind"
+
+    # units
+    set drains [dict create]
+    for {set s 0} {$s < $row_units} {incr s} {
+        set group [lindex $row_groups($r) $s]
+        if {$group eq "empty"} {continue}
+        set x [dict get $slot_x $s]
+        place unit_${r}_$s $shape $x $unit_y
+        set normal [expr {[orient $s] eq "N"}]
+        lassign [label_at $shape G0 $x $unit_y] gx gy
+        stub [expr {$normal ? "plus" : "minus"}] $gx $gy $gate_channel
+        lassign [label_at $shape G1 $x $unit_y] gx gy
+        stub [expr {$normal ? "minus" : "plus"}] $gx $gy $gate_channel
+        lassign [label_at $shape S1 $x $unit_y] sx sy
+        tail_via $sx $tail_y
+        lappend tail_xs $sx
+        foreach end {left right} label {D0 D1} {
+            lassign [label_at $shape $label $x $unit_y] dx dy
+            if {$kind eq "pair"} {
+                stub drain_[drain_side $s $end] $dx $dy $drain_channel
+            } else {
+                dict set drains $s,$end $dx
+            }
+        }
+    }
+
+    # tail line along the row, on Metal3 over the units
+    rect m3 [expr {[tcl::mathfunc::min {*}$tail_xs] - 0.15}] [expr {$tail_y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$tail_xs] + 0.15}] [expr {$tail_y + 0.1}]
+    via via3 m3 h m4 v [dict get $spine_x tail] $tail_y
+    dict lappend trunk_span tail $tail_y
+
+    # dummy units at the row ends
+    foreach x [list $dummy_x [expr {-$dummy_x - $unit_width}]] side {left right} {
+        place dummy_${r}_$side $shape $x $unit_y
+        tie_dummy $shape $x $unit_y $up
+    }
+    if {$kind eq "pair"} {continue}
+
+    # drain switches, each strapped to its finger's drain
+    set k 0
+    foreach {form x left right} $switches {
+        set shape $form$up
+        if {$up} {
+            set y [expr {$yb - $diff_low($shape)}]
+        } else {
+            set y [expr {$yb + $diffusion - $diff_high($shape)}]
+        }
+        place switch_${r}_$k $shape $x $y
+        incr k
+        if {$form eq "pair"} {
+            set polarity [drain_side $right left]
+            set terminals [list D0 finger $left right G0 gate $left - \
+                S1 drain - - G1 gate $right - D1 finger $right left]
+        } elseif {$left < 0} {
+            set polarity [drain_side $right left]
+            set terminals [list D drain - - G gate $right - S finger $right left]
+        } else {
+            set polarity [drain_side $left right]
+            set terminals [list D finger $left right G gate $left - S drain - -]
+        }
+        foreach {label role s end} $terminals {
+            lassign [label_at $shape $label $x $y] tx ty
+            switch $role {
+                drain {stub drain_$polarity $tx $ty $drain_channel}
+                finger {strap [dict get $drains $s,$end] $tx $ty}
+                gate {
+                    lassign [slot_lines [lindex $row_groups($r) $s]] on_plus on_minus
+                    stub [expr {$polarity eq "plus" ? $on_plus : $on_minus}] $tx $ty $gate_channel
+                }
+            }
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------
-# Reference decoupling: four 18 um MIM units below the rows, top plate on INN
+# Array taps, tracks, spines and edge lines
 # ---------------------------------------------------------------------------
 
-set cap_x0 [expr {-$cap_pitch + 0.4}]
+# substrate tap lines in the middle and at both edges
+foreach xt [list $edge_x 0 [expr {-$edge_x}]] {
+    set y1 [expr {$array_bottom + 0.3}]
+    rect psd [expr {$xt - 0.15}] $y1 [expr {$xt + 0.15}] $array_top
+    rect m1 [expr {$xt - 0.15}] $y1 [expr {$xt + 0.15}] $array_top
+    rect psc [expr {$xt - 0.08}] [expr {$y1 + 0.07}] [expr {$xt + 0.08}] [expr {$array_top - 0.07}]
+}
+
+# tie the taps to the VSS lines in every row, in the wider gap between the
+# tail line and the channels, since the Metal2 pads cross the drain tracks' x
+for {set r 0} {$r < $array_count} {incr r} {
+    set tail_y [expr {$diff_bottom($r) + $row_diffusion($r) / 2.0}]
+    set below [tcl::mathfunc::max {*}[lmap net $channel_nets($r) {set array_track($r,$net)}]]
+    set above [tcl::mathfunc::min {*}[lmap net $channel_nets([expr {$r + 1}]) \
+        {set array_track([expr {$r + 1}],$net)}]]
+    if {$above - $tail_y > $tail_y - $below} {
+        set ym [expr {($tail_y + $above) / 2.0}]
+    } else {
+        set ym [expr {($tail_y + $below) / 2.0}]
+    }
+    rect m1 [expr {-$shield - 0.15}] [expr {$ym - 0.15}] [expr {$shield + 0.15}] [expr {$ym + 0.15}]
+    foreach xt [list -$shield $shield] {
+        tap_stack $xt $ym
+    }
+    foreach xt [list $edge_x [expr {-$edge_x}]] {
+        tap_via $xt $ym
+    }
+}
+
+# VSS shields beside the drain spines, Metal3 lines over the edge taps,
+# joined on top
+foreach xt [list -$shield $shield] {
+    rect m4 [expr {$xt - 0.1}] [expr {$join_y - 0.15}] [expr {$xt + 0.1}] [expr {$top_bar + 0.1}]
+}
+dict lappend trunk_span VSS $top_bar
+foreach xt [list $edge_x [expr {-$edge_x}]] {
+    rect m3 [expr {$xt - 0.1}] [expr {$array_bottom + 0.3}] [expr {$xt + 0.1}] [expr {$top_bar + 0.15}]
+    via via3 m3 v m4 h $xt $top_bar
+}
+rect m4 [expr {$edge_x - 0.15}] [expr {$top_bar - 0.1}] [expr {-$edge_x + 0.15}] [expr {$top_bar + 0.1}]
+
+# tracks, each from its stubs to its spine or trunk
+dict for {key xs} $array_stubs {
+    lassign [split $key ,] c net
+    set ty $array_track($c,$net)
+    if {$net eq "VSS" || [dict exists $spine_x $net]} {
+        if {$net eq "VSS"} {
+            set xe [expr {[mean $xs] < 0 ? -$shield : $shield}]
+        } else {
+            set xe [dict get $spine_x $net]
+            dict lappend trunk_span $net $ty
+        }
+        via via2 m2 h m3 h $xe $ty
+        via via3 m3 h m4 v $xe $ty
+        rect m3 [expr {$xe - 0.4}] [expr {$ty - 0.1}] [expr {$xe + 0.4}] [expr {$ty + 0.1}]
+    } else {
+        set xe [dict get $trunk_x $net]
+        via via2 m2 h m3 h $xe $ty
+        via via3 m3 h m4 v $xe $ty
+
+        # stretch the Metal3 pad outwards to its minimum area
+        set outer [expr {$xe < 0 ? $xe - 0.6 : $xe + 0.6}]
+        rect m3 [expr {min($xe, $outer) - 0.15}] [expr {$ty - 0.1}] [expr {max($xe, $outer) + 0.15}] [expr {$ty + 0.1}]
+        dict lappend trunk_span $net $ty
+    }
+    lappend xs $xe
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    rect m2 [expr {$left - 0.15}] [expr {$ty - 0.1}] [expr {$right + 0.15}] [expr {$ty + 0.1}]
+}
+
+# ---------------------------------------------------------------------------
+# Reference decoupling: four 18 um MIM units over the array, top plate on INN
+# ---------------------------------------------------------------------------
+
+set cap_pitch 20.0
+set cap_y0 [expr {$array_bottom + 4.0}]
+set plate 19.2
+set cap_gap 2.8
+set column_pitch [expr {$plate + $cap_gap}]
+set cap_x0 [expr {-($column_pitch + $plate) / 2.0}]
 set index 0
 foreach {column line} {0 0 1 0 0 1 1 1} {
-    set xc [snap [expr {$cap_x0 + $column * $cap_pitch}]]
-    set yc [snap [expr {$line * $cap_pitch}]]
+    set xc [snap [expr {$cap_x0 + $column * $column_pitch}]]
+    set yc [snap [expr {$cap_y0 + $line * $cap_pitch}]]
     box values ${xc}um ${yc}um ${xc}um ${yc}um
     magic::gencell sg13g2::cap_cmim decouple$index w 18 l 18
     incr index
 }
 
 # join the bottom plates on Metal5 and the top plates on TopMetal1
-set plate 19.2
-rect m5 [expr {$cap_x0 + $plate - 0.1}] 8.6 [expr {$cap_x0 + $cap_pitch + 0.1}] 10.6
-rect m5 [expr {$cap_x0 + $plate - 0.1}] 28.6 [expr {$cap_x0 + $cap_pitch + 0.1}] 30.6
-rect m5 [expr {$cap_x0 + 8.6}] [expr {$plate - 0.1}] [expr {$cap_x0 + 10.6}] [expr {$cap_pitch + 0.1}]
-rect m6 [expr {$cap_x0 + 17.0}] 8.0 [expr {$cap_x0 + 23.0}] 11.2
-rect m6 [expr {$cap_x0 + 17.0}] 28.0 [expr {$cap_x0 + 23.0}] 31.2
-rect m6 [expr {$cap_x0 + 8.0}] 17.0 [expr {$cap_x0 + 11.2}] 23.0
+foreach dy {8.6 28.6} {
+    rect m5 [expr {$cap_x0 + $plate - 0.1}] [expr {$cap_y0 + $dy}] \
+        [expr {$cap_x0 + $column_pitch + 0.1}] [expr {$cap_y0 + $dy + 2.0}]
+    rect m6 -4.2 [expr {$cap_y0 + $dy - 0.6}] 4.2 [expr {$cap_y0 + $dy + 2.6}]
+}
+rect m5 [expr {$cap_x0 + 8.6}] [expr {$cap_y0 + $plate - 0.1}] \
+    [expr {$cap_x0 + 10.6}] [expr {$cap_y0 + $cap_pitch + 0.1}]
+rect m6 [expr {$cap_x0 + 8.0}] [expr {$cap_y0 + 17.0}] \
+    [expr {$cap_x0 + 11.2}] [expr {$cap_y0 + 23.0}]
 
-# bottom plate: the VSS trunk comes down onto the upper bridge
-set xv [dict get $trunk_x VSS]
-rect m5 [expr {min($xv - 0.15, $cap_x0 + 1.0)}] 28.6 [expr {max($xv + 0.15, $cap_x0 + 1.0)}] 30.6
-via via4 m4 s m5 s $xv 29.6
-dict lappend trunk_span VSS 29.6
-
-# top plate: TopMetal1 up from the upper left unit to a TopVia1 on the INN trunk
-set xi [dict get $trunk_x INN]
-set xp [expr {$cap_x0 + 9.6}]
-rect m6 [expr {$xp - 1.0}] [expr {$cap_top - 3.0}] [expr {$xp + 1.0}] [expr {$y_inn + 1.0}]
-rect m6 [expr {min($xi, $xp) - 1.0}] [expr {$y_inn - 1.0}] [expr {max($xi, $xp) + 1.0}] [expr {$y_inn + 1.0}]
-rect m5 [expr {$xi - 0.31}] [expr {$y_inn - 0.31}] [expr {$xi + 0.31}] [expr {$y_inn + 1.3}]
-rect via5 [expr {$xi - 0.31}] [expr {$y_inn - 0.31}] [expr {$xi + 0.31}] [expr {$y_inn + 0.31}]
-via via4 m4 s m5 s $xi [expr {$y_inn + 1.1}]
-dict lappend trunk_span INN [expr {$y_inn + 1.1}]
-
-# give partners' trunks the same length
-dict for {net ys} $trunk_span {
-    if {[dict exists $partner $net] && [dict exists $trunk_span [dict get $partner $net]]} {
-        set both [concat $ys [dict get $trunk_span [dict get $partner $net]]]
-        set ends_of($net) [list [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]]
-    } else {
-        set ends_of($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-    }
+# bottom plate: the lower bridge down to both VSS shields
+foreach xt [list -$shield $shield] {
+    via via4 m4 v m5 s $xt [expr {$cap_y0 + 9.6}]
 }
 
-# draw the trunks and label the ports
+# top plate: TopMetal1 down from the lower left unit to a TopVia1 on the INN trunk
+set y_inn [expr {$cap_y0 - 2.4}]
+rect m6 [expr {$inn_x - 1.0}] [expr {$y_inn - 1.0}] [expr {$inn_x + 1.0}] [expr {$cap_y0 + 3.0}]
+rect m5 [expr {$inn_x - 0.31}] [expr {$y_inn - 0.31}] [expr {$inn_x + 0.31}] [expr {$y_inn + 1.3}]
+rect via5 [expr {$inn_x - 0.31}] [expr {$y_inn - 0.31}] [expr {$inn_x + 0.31}] [expr {$y_inn + 0.31}]
+via via4 m4 s m5 s $inn_x [expr {$y_inn + 1.1}]
+dict lappend trunk_span INN [expr {$y_inn + 1.1}]
+
+# ---------------------------------------------------------------------------
+# Trunks and ports
+# ---------------------------------------------------------------------------
+
 dict for {net ys} $trunk_span {
     set xt [dict get $trunk_x $net]
-    lassign $ends_of($net) y1 y2
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
     rect m4 [expr {$xt - 0.1}] [expr {$y1 - 0.15}] [expr {$xt + 0.1}] [expr {$y2 + 0.15}]
     if {[lsearch $ports $net] >= 0} {
         box values [snap [expr {$xt - 0.1}]]um [snap $y1]um [snap [expr {$xt + 0.1}]]um [snap [expr {$y1 + 0.2}]]um
@@ -728,6 +1135,10 @@ dict for {net ys} $trunk_span {
         port make
     }
 }
+
+# the right shield runs as far down as the VSS trunk on the left
+set ys [dict get $trunk_span VSS]
+rect m4 [expr {$shield - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$shield + 0.1}] $join_y
 
 # ---------------------------------------------------------------------------
 # Write the views

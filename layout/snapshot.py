@@ -6,12 +6,14 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+HEIGHT = 900
+
 
 def main():
     gds, png = sys.argv[1], sys.argv[2]
     print(f"rendering {gds}")
 
-    # all levels, white background, no grid, portrait like the cell
+    # all levels, white background, no grid
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.max_hier()
@@ -20,8 +22,11 @@ def main():
     view.set_config("text-visible", "true")
     view.zoom_fit()
 
-    view.save_image(png, 420, 1600)
-    print(f"wrote {png}")
+    # take the width from the cell's own aspect
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width = max(200, round(HEIGHT * box.width() / box.height()))
+    view.save_image(png, width, HEIGHT)
+    print(f"wrote {png}, {width} x {HEIGHT} pixels")
 
 
 if __name__ == "__main__":

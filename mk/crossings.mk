@@ -3,5 +3,5 @@
 .PHONY: crossings
 
 # Two runs at a time, one ngspice thread each, in build/signoff/crossings.
-crossings: build/comparator_estimated.spice
+crossings: build/layout/comparator.gds
 	signoff run flow/crossings.toml -j 2

@@ -42,5 +42,5 @@ model_records: $(MODEL_DIR)/obj_model/model $(MODEL_PARAMS)
 	$(RECORD) +scenario=regulate +load_ua=50 > $(RECORDS)/load50.log; \
 	    status=$$?; cat $(RECORDS)/load50.log; exit $$status
 	@echo "== trim coverage and yield"
-	$(RECORD) +scenario=trim +from_mv=-30 +to_mv=30 +step_mv=0.1 +draws=10000 +sigma_mv=2.58 \
+	$(RECORD) +scenario=trim +from_mv=-30 +to_mv=30 +step_mv=0.1 +draws=10000 +sigma_mv=2.58 +unit_sigma_pct=10 \
 	    > $(RECORDS)/trim.log; status=$$?; cat $(RECORDS)/trim.log; exit $$status

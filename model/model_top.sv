@@ -259,8 +259,30 @@ module model_top;
         end
         #0.002;
         finished = cal_done;
-        residual_mv = offset_mv + comparator_lsb_mv * (real'(trim) - 32.0 + 0.5);
+        residual_mv = offset_mv + comparator_lsb_mv * (dut.trim_units(trim) - 0.5 + 0.5 * dut.unit_minus[63]);
     endtask
+
+    // draw every finger's weight around 1 with the unit spread
+    task automatic draw_units(real sigma_pct);
+        for (int k = 0; k < 64; k++) begin
+            dut.unit_plus[k] = 1.0 + 0.01 * sigma_pct * draw_gaussian();
+            dut.unit_minus[k] = 1.0 + 0.01 * sigma_pct * draw_gaussian();
+        end
+    endtask
+
+    // smallest step of the drawn DAC over all 63 code steps, in LSB
+    function automatic real smallest_code_step();
+        real smallest = 1.0e9;
+        real below = dut.trim_units(6'd0);
+        real above;
+        for (int code = 1; code < 64; code++) begin
+            above = dut.trim_units(6'(code));
+            if (above - below < smallest)
+                smallest = above - below;
+            below = above;
+        end
+        return smallest;
+    endfunction
 
     // trim coverage over an offset sweep, then the yield over gaussian draws
     task automatic run_trim();
@@ -268,9 +290,11 @@ module model_top;
         real to_mv = 20.0;
         real step_mv = 0.1;
         real sigma_mv = 2.58;
+        real unit_sigma_pct = 0.0;
         real limit_mv = 3.0;
         int draws = 10000;
-        int points, passed, inner_failures;
+        int points, passed, inner_failures, monotonic;
+        real step, smallest_step;
         real offset, residual, worst, pass_low, pass_high;
         bit finished;
         bit pass[];
@@ -279,8 +303,11 @@ module model_top;
         void'($value$plusargs("step_mv=%f", step_mv));
         void'($value$plusargs("sigma_mv=%f", sigma_mv));
         void'($value$plusargs("draws=%d", draws));
+        void'($value$plusargs("unit_sigma_pct=%f", unit_sigma_pct));
 
         dut.preset(vmid_regulated, 2.99);
+        $display("trim_unit_sigma_model_pct = %0.2f", unit_sigma_pct);
+        draw_units(unit_sigma_pct);
         points = $rtoi((to_mv - from_mv) / step_mv + 0.5) + 1;
         pass = new[points];
         passed = 0;
@@ -318,8 +345,16 @@ module model_top;
 
         passed = 0;
         worst = 0.0;
+        monotonic = 0;
+        smallest_step = 1.0e9;
         for (int k = 0; k < draws; k++) begin
             offset = sigma_mv * draw_gaussian();
+            draw_units(unit_sigma_pct);
+            step = smallest_code_step();
+            if (step > 0.0)
+                monotonic++;
+            if (step < smallest_step)
+                smallest_step = step;
             calibrate_at(offset, residual, finished);
             if (finished && (residual < 0 ? -residual : residual) <= limit_mv)
                 passed++;
@@ -331,6 +366,8 @@ module model_top;
         $display("trim_draws_model = %0d", draws);
         $display("trim_yield_model_pct = %0.3f", 100.0 * passed / draws);
         $display("trim_draws_worst_residual_model_mv = %0.4f", worst);
+        $display("trim_monotonic_model_pct = %0.3f", 100.0 * monotonic / draws);
+        $display("trim_smallest_step_model_lsb = %0.3f", smallest_step);
     endtask
 
     initial begin

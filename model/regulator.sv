@@ -184,20 +184,52 @@ module regulator
         events++;
     endtask
 
+    // trim DAC unit weights
+    // Units 0 to 55 form the seven segments of eight, 56 to 62 the binary
+    // groups of 4, 2 and 1, and unit 63 is the fixed unit. Each weight is the
+    // current of one finger against the mean unit, 1.0 for an ideal DAC.
+    real unit_plus[64];
+    real unit_minus[64];
+
+    initial
+        for (int k = 0; k < 64; k++) begin
+            unit_plus[k] = 1.0;
+            unit_minus[k] = 1.0;
+        end
+
+    function automatic bit unit_set(int unit, logic [5:0] code);
+        if (unit < 56)
+            return int'(code[5:3]) > unit / 8;
+        if (unit < 60)
+            return code[2];
+        if (unit < 62)
+            return code[1];
+        return code[0];
+    endfunction
+
+    // Half the current difference, minus side less plus side, in units
+    // An ideal DAC gives code - 32 + 1/2.
+    function automatic real trim_units(logic [5:0] code);
+        real difference = 0.0;
+        for (int k = 0; k < 63; k++)
+            difference += unit_set(k, code) ? unit_minus[k] : -unit_plus[k];
+        return 0.5 * difference;
+    endfunction
+
     // comparator, deciding on the CLK rising edge
     // DEC is high, which means pump, while the input difference is below the
-    // trip point, and the trip point rises by one LSB per code. While CAL is
-    // high both inputs sit on VREF. Once CAL falls the comparator sees
+    // trip point, and the trip point rises by about one LSB per code. While
+    // CAL is high both inputs sit on VREF. Once CAL falls the comparator sees
     // V+ / 5 against VREF, and the fixed unit adds half a code step.
     real trip_mv, input_mv;
 
     always @(posedge clk) begin
         droop();
         if (cal) begin
-            trip_mv = comparator_offset_mv + comparator_lsb_mv * (real'(trim) - 32.0);
+            trip_mv = comparator_offset_mv + comparator_lsb_mv * (trim_units(trim) - 0.5);
             input_mv = 0.0;
         end else begin
-            trip_mv = tap_offset_mv + tap_lsb_mv * (real'(trim) - 32.0 + 0.5);
+            trip_mv = tap_offset_mv + tap_lsb_mv * (trim_units(trim) - 0.5 + 0.5 * unit_minus[63]);
             input_mv = 1000.0 * (vplus / 5.0 - vref);
         end
         trip_mv += offset_shift_mv;

@@ -244,3 +244,114 @@ remove the code-dependent load and the offset. What remains is to find why
 the extracted LSB runs above the schematic one (the gate nodes carry 216 fF
 each, 92 fF of it between plus and minus) and to narrow the spread of the LSB
 over the corners.
+
+Binary trim groups that were not monotonic through mismatch
+-----------------------------------------------------------
+
+With binary groups of 0.6/0.5 um fingers (0.3 um2), one finger's current
+varies by about 23 % in weak inversion, and the step from code 011111 to
+100000 swaps 126 fingers for a net change of two. That step has a mean of
+1 LSB and a spread of sqrt(126) x 0.23 / 2 = 1.29 LSB, so it is negative in
+about 22 % of mismatch draws. The
+offset residuals over the 40 offset-bench samples also spread about three
+times wider than an ideal DAC allows (sigma 0.50 against 0.17 mV).
+
+Fix: the three MSBs are now seven thermometer segments of eight units, the
+three LSBs stay binary (4, 2 and 1 units), and every finger has its own
+drain switch. No code step then swaps more than 30 fingers, at the segment
+boundaries. A unit of 1.2/1.3 um (1.56 um2, about 10 % current spread)
+keeps every step positive in 99.9 % of the model's draws
+(``+unit_sigma_pct=10.1``, 10,000 draws), against 99.4 % at 12 %.
+
+Input pair from the trim unit
+-----------------------------
+
+An input pair of the trim unit itself needs far more units than the array
+holds. With 24 pair units of the 2.4/0.5 um trim finger the LSB at
+ss_1v08_0c was 1.85 mV, and with 60 units of the 1.2/1.3 um finger it was
+1.19 mV, against the 0.51 to 0.65 mV that the range row at slow and the LSB
+row allow. The LSB in weak inversion goes with the number of units on a side,
+so about 150 units a side would be needed, with their gate and drain
+capacitance. The old DAC reached 0.59 mV with 24 pair widths only because its
+0.6 um fingers carried much less current for their width than the 3.65 um
+pair fingers. Longer trim fingers do not help either: in this kit a longer
+finger carries more current, not less (2.4/2.0 um gave an LSB of 3.55 mV at
+slow). Figures from hand runs of the comparator bench, schematic.
+
+Fix: the pair fingers keep the trim unit's length (1.3 um) and are 2.5 unit
+widths wide (3.0 um), 24 on each side, placed between the trim rows.
+
+Trip search without a bracket
+-----------------------------
+
+The comparator bench stepped TAP through the divider, and the larger gate
+capacitance of the new units kicked TAP by up to 0.45 mV a cycle behind its
+480 kohm. At ff_1v32_70c all six closing decisions of the code 000000 block
+stayed on one side and the bench printed a trip point of 493 mV. The sweep
+mode of the same bench failed the same way at typical and slow, so its
+figures, and the earlier statement that the DAC is monotonic, were not
+measurements.
+
+Fix: the comparator bench and the new trim sweep (``benches/trim_sweep.sp``)
+drive INP through 10 kohm from a source, like INN. The share of TAP's source
+resistance is measured on its own by the tap_charge bench.
+
+Time step failures in the trim sweep
+------------------------------------
+
+The first trim sweep found the trip point of every code in a transient, five
+decisions a code. With the comparator bench's options (reltol 1e-4, abstol
+1e-11, vntol 1e-5) it stopped with "timestep too small" on node ckc or inn in
+three of eight mismatch samples at ss_1v08_0c, and a finished run took about
+15 minutes of one core for 333 decisions, so eight samples would have taken
+two hours of CI. These variants were tried at ss_1v08_0c, two samples each
+(hand runs, 26 December 2026, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - reltol 1e-3
+     - both finished, 11 to 12 minutes a run
+   * - reltol 1e-3 with the breakpoint grid of the offset deck
+     - over 15 minutes a run, stopped by hand
+   * - reltol 1e-3, comparator clocked at 8 MHz
+     - both stopped with "timestep too small"
+   * - the same with a grid for the 8 MHz period
+     - finished in 13 minutes, but the LSB read 1.06 and 0.87 mV against
+       0.68 and 0.65 mV at 4 MHz, so the trip points depend on the period
+   * - reltol 1e-3, one decision after each code change left out of the
+       search
+     - both stopped with "timestep too small"
+
+The finished runs also showed steps that alternated between about 0.3 and
+1.7 LSB from one code to the next, which random unit mismatch cannot give.
+Trip points found by bisection carried errors of up to about 0.7 LSB, and a
+smallest step read from them is not a measure of the DAC.
+
+Fix: the trim sweep is now a DC sweep of the code with the cell held at the
+start of a decision (clock high, both gates on VREF, both drain nodes at
+VDD). The difference of the two drain currents gives the DAC's output at each
+code, and its smallest step in LSB is the figure. A run of the extracted cell
+takes about a minute.
+
+Offset at mid code on the compact cell
+--------------------------------------
+
+On the compact cell the trip point at code 100000 came out 1.95 mV at
+ss_1v08_0c at first. Partner nets drawn on equal tracks and a tail device
+with its drain between two sources brought it to 1.11 mV. With the final
+sizes it is 2.80 mV at typical, 1.10 mV at slow and 4.49 mV at fast and hot,
+against 0.44 to 0.52 mV on the schematic (half an LSB by design), and it
+shifts the whole trim range by the same amount. Hand runs of the comparator
+bench on the extracted cell, 26 December 2026.
+
+The extracted nets still differ in their coupling to their own gate node:
+drain_plus to plus 5.81 fF against drain_minus to minus 6.41 fF, and
+out_plus to plus 6.23 fF against out_minus to minus 6.55 fF. CKC couples
+0.96 fF to out_plus and 0.02 fF to out_minus. Made equal in a copy of the
+extracted netlist, the couplings onto plus and minus moved the offset by only
+0.3 mV. Cause: not found yet. Fix: none yet. The row comparator_offset stands
+in ``signoff/pending``. Calibration cancels the offset in operation, and the
+row offset_cal is judged on this cell.

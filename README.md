@@ -31,7 +31,7 @@ the comparator offset.
 | clkgen | `cells/clkgen.spice` | Clock input buffer, toggle flip-flop with skip gating, phases P1 to P4, comparator clock CKC and gated logic clock CKL |
 | lsdrv | `cells/lsdrv.spice` | Break-before-make drivers on VDD, two cross-coupled level shifters to VMID and slew-limited drivers on VMID |
 | divider | `cells/divider.spice` | Five 600 kohm rhigh units with MIM compensation in the inverse ratio |
-| comparator | `cells/comparator.spice` | Input and calibration switches, StrongARM with SR latch, 6-bit binary-weighted trim current DAC with replica bias |
+| comparator | `cells/comparator.spice` | Input and calibration switches, StrongARM with SR latch, 6-bit trim current DAC of 63 unit fingers on the pair's gates and tail (three MSBs as seven thermometer segments, three LSBs binary), each finger with its own drain switch; drawn in `layout/comparator.tcl` |
 | calsar | `rtl/calsar.sv` | Calibration logic, mapped by Yosys to the kit's standard cells in `build/calsar.spice` |
 | kawa_boost | `cells/kawa_boost.spice` | The top, which only connects the blocks |
 
