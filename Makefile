@@ -13,7 +13,7 @@ TOP_NETS := vdd 0 clk vref en vplus cal_done
 .PHONY: all run test pytest kit_rules clean
 
 all: build/calsar.spice build/calsar.vvp build/calsar_cosim.spice build/calsar_cosim.vvp \
-     build/stress/pump.ctl build/layout/comparator.gds model
+     build/stress/pump.ctl build/layout/comparator.gds build/comparator_estimated.spice model
 
 include mk/layout.mk
 include mk/crossings.mk
@@ -31,6 +31,11 @@ build/calsar.json: rtl/calsar.sv flow/synth.tcl
 build/calsar.spice: build/calsar.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(STDCELLS) $@ --top calsar --include $(STDCELLS) \
 	    --wire 1 1
+
+# comparator schematic with its wire estimates, for the models configuration
+build/comparator_estimated.spice: cells/comparator.spice cells/comparator_wires.spice
+	@mkdir -p build
+	sed -e '/^\.ends comparator/e cat cells/comparator_wires.spice' $< > $@
 
 # calibration logic in co-simulation for the whole-circuit benches
 # The gate netlist runs in Icarus on the kit's cell models, behind kit input

@@ -74,3 +74,10 @@ near, so that it lands within 120 minutes on a machine with two cores. It
 does not yet. The offset bench's 40 samples and the no-load regulation runs
 take a third of it together, and ``signoff/pending`` lists the overrun
 (ci_core_minutes).
+
+CI run 5a3b98e simulated the extracted comparator in every bench and was
+stopped after 73 minutes (``doc/failures/comparator.rst``). Its runs that
+finished took: start-up 1,293 s (ff) to 1,885 s (ss); regulation with load
+628 to 1,147 s; regulation without load 1,860 s (ff) to 3,259 s (ss); offset
+samples 150 to 610 s, some running past 14 minutes. Other processes shared
+the cores during part of that run, so these times are rough.

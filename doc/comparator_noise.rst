@@ -58,9 +58,10 @@ Results
 The figures below come from ``signoff sim signoff/kawa_boost.toml
 comparator_noise --corner ss_1v08_0c`` on 25 December 2026 at 06:03 UTC, on
 commit 1740ed6 with the working tree of that day, in ngspice 45. The
-comparator is the schematic with its wire estimates
-(``build/comparator_estimated.spice``), as ``signoff/kawa_boost.toml``
-simulates it, at ss_1v08_0c (slow MOS, 1.08 V, 0 C).
+comparator is the schematic of that day, before the DAC was segmented and the
+cell redrawn, with its wire estimates, as ``signoff/kawa_boost.toml``
+simulated it then, at ss_1v08_0c (slow MOS, 1.08 V, 0 C). The bench now runs
+on the extracted cell in CI (row comparator_noise, printed).
 
 .. list-table::
    :header-rows: 1

@@ -70,7 +70,7 @@ nothing. Run it with::
 
     make crossings
 
-which builds ``build/comparator_estimated.spice`` and calls
+which draws the comparator and calls
 ``signoff run flow/crossings.toml -j 2``. It runs 16 simulations,
 two at a time with one ngspice thread each, in about 10 minutes. Each run has
 its own folder ``build/signoff/crossings/spec/BENCH/CORNER/``, and its
@@ -94,9 +94,10 @@ Results
 
 The figures below come from one run of ``make crossings`` on 25 December
 2026, 05:52 to 06:01 UTC, on commit 1740ed6 with the working tree of that
-day. The comparator is its schematic with the wire estimates
-(``build/comparator_estimated.spice``), as in ``signoff/kawa_boost.toml``,
-and the clkgen and lsdrv benches carry the options above. Every block is the
+day. The comparator was its schematic of that day, before the DAC was
+segmented and the cell redrawn, with wire estimates, and the clkgen and lsdrv
+benches carry the options above. ``flow/crossings.toml`` now simulates the
+extracted comparator, and these figures have not been run again on it. Every block is the
 schematic, with no layout extracted. Values in bold miss their row or
 budget. The run passed all seven block rows.
 

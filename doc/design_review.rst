@@ -283,23 +283,42 @@ with the logic in co-simulation. Eight findings followed, all serious.
    * - LD-5
      - offset_cal was reported met, but judged on the comparator schematic,
        while the row is on the extracted comparator.
-     - offset_cal and its stretch row stand open in ``signoff/pending``
-       (offset_cal_extracted) until the decks simulate the drawn cell.
-       README and datasheet say so.
-     - Row offset_cal on the schematic: 40 of 40 within 3 mV, worst -1.31 mV.
+     - CI run 5a3b98e gave the comparator its layout key in
+       ``signoff/kawa_boost.toml``, so the offset deck and every
+       whole-circuit deck simulated the extracted cell. That run would have
+       passed the CI limit, so the key is out again and the rows stand open.
+     - Row offset_cal on the extracted comparator: 5 of the 29 finished
+       samples beyond 3 mV (-7.22 to +1.68 mV) in CI run 5a3b98e, missed.
+       It stands in ``signoff/pending`` (offset_cal_extracted,
+       ``doc/failures/comparator.rst``).
    * - LD-6
-     - The trim fingers and their drain switches are too small for the
-       matching that the search needs, and the sweep mode of the comparator
-       bench does not measure what it names.
-     - Not fixed here. It is taken up with the compact redraw of the
-       comparator (``comparator_layout`` in ``signoff/pending``).
-     - None yet.
+     - The trim fingers and their drain switches were too small for the
+       matching that the search needs, the model's trim coverage took an
+       ideal DAC, the documents claimed a replica bias, and the sweep mode
+       of the comparator bench did not measure what it named.
+     - The three MSBs are seven thermometer segments of eight units and the
+       three LSBs binary groups, so no code step swaps more than 30
+       fingers. Each unit is a 1.2/1.3 um finger per side (about 10 %
+       spread) with its own drain switch. A DC sweep of all 64 codes over
+       eight samples at slow gives the smallest step. The model draws every
+       unit's weight with a spread, and the documents state the DAC as
+       built (fingers on the pair's own gates and tail).
+     - Row trim_monotonic, extracted: smallest code step 0.64 to 0.91 LSB over eight
+       samples at slow, unit spread estimated at 4.0 to 11.3 % (hand run
+       of the bench, 26 December 2026). Model: every step positive in
+       99.96 % of 10,000 draws at 10 % spread (``doc/model.rst``).
    * - LD-7
-     - The drawn comparator is wire-bound: extracted, its decision takes 58
-       to 73 ns and its trim range at slow shrinks to -15.0 / +14.0 mV.
-     - Not fixed here. The cell is to be redrawn compact
-       (``comparator_layout`` in ``signoff/pending``).
-     - ``signoff/comparator.toml``, rows on the extracted cell.
+     - The drawn comparator was wire-bound: extracted, its decision took 58
+       to 73 ns and its trim range at slow shrank to -15.0 / +14.0 mV.
+     - ``layout/comparator.tcl`` draws an array of eight-unit rows, plus and
+       minus fingers interleaved, the pair in the middle rows, segment lines
+       local to their rows, drain channels holding only the drain pair, and
+       the StrongARM next to the array (6,545 um2 against 11,963 um2).
+     - Comparator rows on the extracted cell: decision 8.5 to 13.7 ns, LSB 0.698 to
+       0.758 mV, range -23.9 / +23.8 mV at slow, met; trip point at code
+       100000 2.80 mV (tt), 1.10 mV (ss) and 4.49 mV (ff), missed and
+       open (CI run 5a3b98e, ``doc/layout.rst``, ``signoff/pending``
+       comparator_layout).
    * - LD-8
      - The model's divider ratio was read 14 us after a 1 us ramp, and no
        run showed that TAP takes no net charge from the clocked comparator.
@@ -309,40 +328,31 @@ with the logic in co-simulation. Eight findings followed, all serious.
        does not see.
      - Rows model_error and tap_shift (printed): 1.78 mV (model 2.9995 V, transistors 2.9977 V, divider ratio 0.2000 at DC); TAP shift +0.059 to +0.065 mV at TAP.
 
-State in CI run d1df53f
+State in CI run 5a3b98e
 -----------------------
 
-Figures from the schematic unless a line says extracted or model. Every
-whole-circuit run of the run finished.
+Figures from the schematic of every block with the comparator extracted,
+unless a line says otherwise. The run was stopped after 73 minutes, during
+the offset samples. The core bench and the logic benches hold no comparator,
+and their figures here are those of CI run d1df53f. Every whole-circuit run
+of 5a3b98e that started finished.
 
-- DR-1: core_headroom 3.360 V and core_overdrive 0.189 V at slow, met.
-  vplus_mean at slow 2.992 to 3.009 V and vplus_mismatch 2.980 to 2.996 V
-  over eight samples, met.
-- DR-2: stress_ratio 1.809 to 1.929 over every corner and load (1.929 at
-  slow without load), forward bias 0.224 to 0.278 V, met. The start-up gave
-  1.843 to 1.920 and 0.344 to 0.375 V, met. The load-step bench, which no row
-  judges, prints 2.05 at slow (``doc/failures/lsdrv.rst``).
-- DR-3 and DR-9: efficiency 54.94 % at typical and 50 uA, met (stretch 55 %
-  missed).
-- DR-4 and R2-1: startup_forward_bias 0.344 to 0.375 V, met. The core alone
-  starts from the supply ramp at every corner (row core_startup, 2.910, 3.533
-  and 4.013 V).
-- DR-5: logic_reset 0 unknown outputs in 46 checks and logic_bench 0
-  failures in 2,771 checks, met. Every whole-circuit run held code 31 (hold
-  samples 20 to 35) with no invalid search step, and the logic as kit cells
-  calibrated in 17.77 CLK periods at every corner.
-- DR-6: the CI run took 51 minutes on eight cores and 326
-  core-minutes (``doc/bench_times.rst``), above the 200 that it should stay
-  near (``signoff/pending``, ci_core_minutes).
-- DR-7: offset_cal 40 of 40 samples within 3 mV at slow (worst -1.31 mV) on
-  the comparator schematic; offset before calibration sigma 2.59 mV. Open
-  until judged on the extracted comparator (LD-5).
-- DR-8: comparator LSB 0.589, 0.721 and 0.913 mV at slow, typical and fast,
-  range -18.32 / +18.77 mV at slow, met. Extracted: LSB 0.461 to 0.704 mV,
-  met, but decision 58 to 73 ns and range -15.0 / +14.0 mV at slow, so the
-  drawn cell is not used in the whole-circuit runs yet (``signoff/pending``).
-- R2-2: core_reverse_charge 2.13, 5.42 and 8.79 % at slow, typical and fast,
-  met.
-- RV-1 and LD-1: solved. All 26 whole-circuit runs (3 start-ups, 9
-  regulation, 3 load steps, 8 hold samples, 3 calibrations) and the model
-  bench's own whole-circuit run finished.
+- DR-1: core_headroom 3.360 V and core_overdrive 0.189 V at slow (core
+  bench, no comparator), met. vplus_mean at slow 2.990 to 3.007 V, met.
+- DR-2: stress_ratio 1.825 to 1.928 over every corner and load except fast
+  and hot at 25 uA, where it is 2.039, missed with the extracted comparator
+  (``doc/failures/lsdrv.rst``); forward bias 0.224 to 0.300 V, met. The
+  start-up gave 1.844 to 1.921 and 0.344 to 0.375 V, met.
+- DR-3 and DR-9: efficiency 54.34 % at typical and 50 uA, met (stretch 55 %
+  missed). No-load supply 8.86 uA at typical, met.
+- DR-4 and R2-1: startup_forward_bias 0.344 to 0.375 V, met.
+- DR-5: every whole-circuit run calibrated with no invalid search step
+  (codes 28 and 29).
+- DR-6: with the extracted comparator in every bench the CI run would have
+  taken about two hours, against the 60 minutes and 200 core-minutes aimed
+  at (``signoff/pending``, ci_core_minutes).
+- DR-7: offset_cal missed on the extracted comparator (LD-5).
+- DR-8: comparator LSB 0.698, 0.758 and 0.746 mV at typical, slow and fast,
+  range -23.9 / +23.8 mV at slow, decision at most 13.7 ns, extracted, met.
+- R2-2: core_reverse_charge 2.13, 5.42 and 8.79 % at slow, typical and fast
+  (core bench), met.

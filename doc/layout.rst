@@ -32,9 +32,9 @@ not a multiple of eight leaves the outer places of the middle pair row empty.
 Floorplan
 ---------
 
-The cell is 60.2 um wide and 108.6 um tall (6,538 um2). The lower 56 um hold
-the logic in four rows, and the upper 53 um hold the device array. The four
-decoupling capacitors lie over the array.
+The cell is 60.2 um wide and 108.6 um tall, 6,545 um2 as signoff measures
+it. The lower 56 um hold the logic in four rows, and the upper 53 um hold the
+device array. The four decoupling capacitors lie over the array.
 
 The array has eleven rows of eight units, with a dummy unit and a substrate
 tap at each end of every row and a tap line down the middle. From the bottom,
@@ -168,23 +168,33 @@ tail           80.9 fF   27.6 fF
 Extracted figures
 -----------------
 
-The figures below come from the extracted layout, the netlist that
-``signoff extract`` writes, simulated on ``benches/comparator.sp`` by
-``signoff sim signoff/comparator.toml comparator --corner CORNER --out
-FOLDER`` at each corner. The last column is ``signoff sim
-signoff/comparator.toml comparator --corner ss_1v08_0c --schematic`` on the
-same sizes, for comparison.
-
-The table is not yet filled for the present layout. Take its figures from the
-CI run of the sizes above.
+The first three columns come from the extracted layout in CI run 5a3b98e
+(``signoff/comparator.toml``, the comparator bench at each corner). The last
+column is the schematic at the same sizes, a hand run of the same bench at
+ss_1v08_0c on 26 December 2026, for comparison.
 
 =====================  ==========  ===========  ===========  ============
 Figure                 tt          ss_1v08_0c   ff_1v32_70c  ss schematic
 =====================  ==========  ===========  ===========  ============
-offset, code 100000    to fill     to fill      to fill      to fill
-trip, code 000000      to fill     to fill      to fill      to fill
-trip, code 111111      to fill     to fill      to fill      to fill
-LSB                    to fill     to fill      to fill      to fill
-decision time          to fill     to fill      to fill      to fill
-supply current         to fill     to fill      to fill      to fill
+offset, code 100000    2.80 mV     1.10 mV      4.49 mV      0.44 mV
+trip, code 000000      -19.1 mV    -23.9 mV     -19.1 mV     -21.3 mV
+trip, code 111111      24.8 mV     23.8 mV      27.9 mV      20.4 mV
+LSB                    0.698 mV    0.758 mV     0.746 mV     0.663 mV
+decision time          9.9 ns      13.7 ns      8.5 ns       7.4 ns
+supply current         3.30 uA     2.82 uA      4.00 uA      1.59 uA
 =====================  ==========  ===========  ===========  ============
+
+The decision time, the LSB and the trim range at slow meet the comparator's
+rows with margin. The offset at code 100000 is above its 1 mV row at typical
+and at fast and hot, and shifts the trim range by the same amount
+(``doc/failures/comparator.rst``, ``signoff/pending``). Calibration cancels
+it in operation. The extracted cell draws 2.82 uA at slow against 1.59 uA on
+the schematic.
+
+The same CI run simulated the extracted cell in every bench of
+``signoff/kawa_boost.toml`` and was stopped after 73 minutes, because it
+would have passed the CI limit. The offset after calibration missed its row
+on the drawn cell there (5 of 29 samples beyond 3 mV). The models
+configuration therefore simulates the comparator schematic with its wire
+estimates, and ``signoff/pending`` holds the drawn cell's open items
+(comparator_layout, offset_cal_extracted).

@@ -20,9 +20,9 @@ TAP at a different level in the instant that it is sampled.
 Budget at slow
 --------------
 
-Every figure below comes from the schematic, with the comparator's wire
-estimates (``build/comparator_estimated.spice``) as the models configuration
-simulates it, at ss_1v08_0c. The runs are:
+Every figure below comes from the schematic of 25 December 2026, before the
+DAC was segmented and the cell redrawn, with the comparator's wire estimates
+as the models configuration simulated it then, at ss_1v08_0c. The runs are:
 
 * (A) ``signoff sim signoff/kawa_boost.toml comparator comparator_noise
   --corner ss_1v08_0c``, 25 December 2026 at 22:33 UTC.

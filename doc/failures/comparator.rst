@@ -355,3 +355,34 @@ extracted netlist, the couplings onto plus and minus moved the offset by only
 0.3 mV. Cause: not found yet. Fix: none yet. The row comparator_offset stands
 in ``signoff/pending``. Calibration cancels the offset in operation, and the
 row offset_cal is judged on this cell.
+
+Offset after calibration on the extracted cell
+----------------------------------------------
+
+In CI run 5a3b98e, the first to judge offset_cal on the extracted
+comparator, the residual offsets at ss_1v08_0c spread from -4.52 to +1.68 mV
+over the samples finished when this note was written, and three of the
+first 17 lay beyond 3 mV. The comparator schematic gave -1.31 to +0.71 mV
+over 40 samples (CI run d1df53f). Each residual follows from the code that
+the search chose: with CAL high the plus gate samples INN through its own
+switch, and in operation it samples TAP through the other switch, and on the
+drawn cell the trip points of the two paths differ by up to about 3 mV,
+differently in each sample. The driver nets of the two switches differ as
+drawn (track_inp 13.8 fF, track_ref 20.2 fF, track_minus 16.9 fF), so the
+switches open at different times. Cause: not confirmed. Fix: none yet. The
+rows offset_cal and offset_cal_stretch stand in ``signoff/pending``.
+
+Sign-off time with the extracted cell
+-------------------------------------
+
+CI run 5a3b98e gave the comparator its layout key in
+``signoff/kawa_boost.toml``, so every bench simulated the extracted cell (466
+devices and 2,005 wiring capacitors, against about 220 devices in the old
+schematic). The whole-circuit runs took 1.5 to 2 times as long as in CI run
+d1df53f (regulation without load at slow 54 minutes against 26), some offset
+samples ran for more than 14 minutes against about 2, and after 73 minutes the
+run was still in the offset samples, with the hold, step, calibration and
+model benches to come. It would have passed the two hours that CI allows, so
+the run was stopped and the models configuration simulates the comparator
+schematic with its wire estimates again. Fix: none yet. A cheaper sign-off of
+the drawn cell, or fewer devices in it, must come first.

@@ -129,7 +129,8 @@ it the core bench at ss_1v08_0c stopped with "timestep too small" at 4.8 us,
 and its start-up run at 37.6 us (``signoff sim`` on 25 December 2026,
 schematic), so the row failed without a measurement. The fault was dropped,
 and the comparator fault ``msb_group_half``, which the comparator bench
-measures (-12.9 / +13.3 mV range at slow), took its place.
+measures (-12.9 / +13.3 mV range at slow), took its place. With the
+segmented DAC that fault became ``segment_lines_swapped``.
 
 Co-simulated logic not found from a path with capitals
 ------------------------------------------------------

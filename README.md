@@ -49,67 +49,69 @@ the comparator offset.
 
 ## Results
 
-Figures from CI run d1df53f (`.ci/run` on a clean clone of commit d1df53f
-with an empty HOME, 51 minutes on eight cores). Every figure comes
-from the schematic with estimated wire loads, except the rows marked
-extracted, which come from the drawn comparator in `signoff/comparator.toml`,
-and those marked model. Every whole-circuit run finished at every corner. A
-row marked open stands in `signoff/pending` with its reason. Corners: tt is
-1.2 V, 27 C; ss is 1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast
-MOS, MIM 1.1x. Where a row holds at several corners, the figure nearest its
-limit is given with its corner. The datasheet is `doc/datasheet.md`.
+Figures from CI run 5a3b98e (`.ci/run` on a clean clone of commit 5a3b98e
+with an empty HOME, eight cores), which simulated the comparator as its
+extracted layout in every bench. That run was stopped after 73 minutes, in
+the middle of the 40 offset samples, because its projected length passed the
+two hours that CI allows, so the models configuration now simulates the
+comparator schematic with its wire estimates again (`signoff/pending`,
+comparator_layout). Rows marked d1df53f come from CI run d1df53f (51 minutes,
+every row run), on the comparator schematic of before the redraw; the core
+bench and the logic benches hold no comparator. Rows marked hand run come from
+`signoff sim` runs of the present configuration on 26 December 2026. No full
+CI run of the present configuration has been made yet. A row marked open
+stands in `signoff/pending` with its reason. Corners: tt is 1.2 V, 27 C; ss is
+1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x.
+Where a row holds at several corners, the figure nearest its limit is given
+with its corner. The datasheet is `doc/datasheet.md`.
 
 | Row | Limit | Measured | Corner | Source | State |
 |---|---|---|---|---|---|
-| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | 3.018 V | tt | schematic | met |
-| function: the same at every corner | 2.88 to 3.12 V | 3.012 V (ss), 3.018 V (tt), 3.016 V (ff) | all | schematic | met |
-| startup_us | at most 100 us | 37.75 us | ss | schematic | met |
-| stress_ratio_startup | at most 2.0 | 1.920 | ss | schematic | met |
-| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 2.992 V (ss, 50 uA) to 3.013 V (ff, 0 uA) | all | schematic | met |
-| ripple_pp, 0 to 50 uA | at most 100 mV | 41.9 mV | ff, 50 uA | schematic | met |
-| stress_ratio, 0 to 50 uA | at most 2.0 | 1.929 | ss, 0 uA | schematic | met |
-| efficiency, 50 uA | at least 45 % | 54.94 % | tt | schematic | met |
-| efficiency_stretch | at least 55 % | 54.94 % | tt | schematic | stretch, missed |
-| iq_noload | at most 12 uA | 6.53 uA | tt | schematic | met |
-| offset_cal, 40 samples | at least 39 of 40 within 3 mV | 40 of 40, worst -1.31 mV | ss | schematic (comparator), logic as RTL | met on the schematic, open until judged on the extracted comparator |
-| offset_cal_stretch | 39 of 40 within 1.5 mV | 40 of 40 | ss | schematic | stretch, met on the schematic, open as above |
-| offset_precal (printed) | | sigma 2.59 mV | ss | schematic | printed |
-| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.980 to 2.996 V | ss | schematic | met |
-| step, 0 to 50 uA and back | 2.88 to 3.12 V | 2.982 V (ss) to 3.024 V (tt) | all | schematic | met |
-| model_error | at most 20 mV | 1.78 mV (model 2.9995 V, transistors 2.9977 V) | tt | model and schematic | met |
-| logic_bench | 0 failures | 0 in 2,771 checks | tt | model with the RTL, Verilator | met |
+| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | 3.011 V | tt | schematic, comparator extracted | met |
+| function: the same at every corner | 2.88 to 3.12 V | 3.011 V (ss), 3.011 V (tt), 3.019 V (ff) | all | schematic, comparator extracted | met |
+| startup_us | at most 100 us | 40.25 us | ss | schematic, comparator extracted | met |
+| stress_ratio_startup | at most 2.0 | 1.921 | ss | schematic, comparator extracted | met |
+| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 2.990 V (ss, 50 uA) to 3.015 V (ff, 0 uA) | all | schematic, comparator extracted | met |
+| ripple_pp, 0 to 50 uA | at most 100 mV | 42.2 mV | ff, 50 uA | schematic, comparator extracted | met |
+| stress_ratio, 0 to 50 uA | at most 2.0 | 2.039 | ff, 25 uA | schematic, comparator extracted | missed, open |
+| efficiency, 50 uA | at least 45 % | 54.34 % | tt | schematic, comparator extracted | met |
+| efficiency_stretch | at least 55 % | 54.34 % | tt | schematic, comparator extracted | stretch, missed |
+| iq_noload | at most 12 uA | 8.86 uA | tt | schematic, comparator extracted | met |
+| offset_cal, 40 samples | at least 39 of 40 within 3 mV | extracted: 5 of the 29 finished samples beyond 3 mV (-7.22 to +1.68 mV, 5a3b98e); schematic: not yet run on the segmented DAC | ss | comparator extracted or schematic, logic as RTL | open on the extracted cell |
+| offset_cal_stretch | 39 of 40 within 1.5 mV | missed on the extracted cell (5a3b98e) | ss | comparator extracted | stretch, open |
+| offset_precal (printed) | | sigma 3.43 mV, -4.14 to +9.29 mV over 29 samples | ss | comparator extracted (5a3b98e) | printed |
+| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.980 to 2.996 V | ss | schematic (d1df53f) | met |
+| step, 0 to 50 uA and back | 2.88 to 3.12 V | 2.982 V (ss) to 3.024 V (tt) | all | schematic (d1df53f) | met |
+| model_error | at most 20 mV | 1.78 mV (model 2.9995 V, transistors 2.9977 V) | tt | model and schematic (d1df53f) | met |
+| logic_bench | 0 failures | 0 in 2,771 checks | tt | model with the RTL, Verilator (d1df53f) | met |
 | logic_reset | 0 unknown outputs | 0 in 46 checks | RTL | Icarus | met |
-| flow_violations | 0 | 0 | slow, fast | stock OpenROAD flow, routed | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 79.2 ns, 0.126 ns | slow, fast, 5 % derate | stock OpenROAD flow, routed | met |
-| calibration_periods (own) | at most 40 | 17.77 | all | schematic, logic as kit cells | met |
-| calibration_search (own) | 0 invalid steps | 0 | all | schematic, logic as kit cells | met |
-| startup_search, regulation_search, step_search, hold_search (own) | 0 invalid steps | 0 in each of the 23 runs; code 31, hold samples 20 to 35 | all | schematic, logic in co-simulation | met |
-| offset_search (own) | 0 invalid steps | 0 in 40 samples | ss | RTL in co-simulation | met |
-| startup_forward_bias (own) | at most 0.4 V | 0.375 V | ss | schematic | met |
-| regulation_forward_bias (own) | at most 0.4 V | 0.278 V | tt, 25 uA | schematic | met |
-| model_efficiency (own) | at least 45 % | 55.34 % | tt | model | met |
-| model_vplus (own) | 2.88 to 3.12 V | 2.9995 V | tt | model | met |
-| core_headroom (own) | at least 3.3 V | 3.360 V | ss | schematic | met |
-| core_overdrive (own) | at least 0.1 V | 0.189 V | ss | schematic | met |
-| core_reverse_charge (own) | at most 15 % | 8.79 % | ff | schematic | met |
-| core_startup (own) | at least 2.88 V | 2.910 V | ss | schematic | met |
-| comparator_lsb (own) | at most 1.0 mV | 0.913 mV | ff | schematic | met |
-| comparator_range_low (own) | at most -16 mV | -18.32 mV | ss | schematic | met |
-| comparator_range_high (own) | at least 16 mV | 18.77 mV | ss | schematic | met |
-| comparator_decision (own) | at most 40 ns | 20.7 ns | ss | schematic | met |
-| comparator_noise (own, printed) | | 386 uV rms, estimated from .noise | ss | schematic | printed |
-| tap_shift (own, printed) | | +0.06 mV at TAP (0.30 to 0.32 mV at V+) | all | schematic | printed |
-| comparator lsb (signoff/comparator.toml) | at most 1.0 mV | 0.461, 0.569, 0.704 mV | ss, tt, ff | extracted | met |
-| comparator DRC and LVS | clean | clean, 11,963 um2 | | drawn | met |
-| LU.b and wide-metal spacing (make kit_rules) | 0 violations | 0 and 0, worst tie distance 2.85 um | | drawn | met |
-| planted faults | each caught | 3 of 3 in `signoff/kawa_boost.toml` (MSB trim group at half size: range rows; divider units 100 times short: model rows; logic bit index off by one: logic_bench), 1 of 1 in `signoff/comparator.toml` (layout: LVS) | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 79.2 ns, 0.126 ns | slow, fast, 5 % derate | stock OpenROAD flow, routed (d1df53f) | met |
+| calibration_periods, calibration_search (own) | at most 40, 0 invalid steps | 17.77, 0 at every corner (d1df53f); 17.77, 0 at ss with the comparator extracted (hand run) | all | schematic, logic as kit cells | met |
+| startup_search, regulation_search (own) | 0 invalid steps | 0 in each of the 12 runs, codes 28 and 29 (5a3b98e); step and hold 0 (d1df53f) | all | schematic, logic in co-simulation, comparator extracted | met |
+| offset_search (own) | 0 invalid steps | 0 in the 29 finished samples (5a3b98e) | ss | RTL in co-simulation, comparator extracted | met |
+| startup_forward_bias (own) | at most 0.4 V | 0.375 V | ss | schematic, comparator extracted | met |
+| regulation_forward_bias (own) | at most 0.4 V | 0.300 V | ff, 25 uA | schematic, comparator extracted | met |
+| model_efficiency, model_vplus (own) | at least 45 %, 2.88 to 3.12 V | 55.34 %, 2.9995 V | tt | model (d1df53f) | met |
+| core_headroom, core_overdrive, core_reverse_charge, core_startup (own) | 3.3 V, 0.1 V, 15 %, 2.88 V | 3.360 V, 0.189 V, 8.79 % (ff), 2.910 V | ss, ff | schematic (d1df53f) | met |
+| comparator_lsb (own) | at most 1.0 mV | 0.711 mV (ss), schematic with estimates, hand run; 0.758 mV (ss) extracted | all | schematic; extracted | met |
+| comparator_range_low, comparator_range_high (own) | at most -16 mV, at least 16 mV | -23.0 mV, 21.8 mV (hand run); -23.9 mV, 23.8 mV extracted | ss | schematic; extracted | met |
+| comparator_decision (own) | at most 40 ns | 8.0 ns (ss, hand run); 13.7 ns (ss) extracted | all | schematic; extracted | met |
+| comparator trip point at code 100000 | -1 to 1 mV on the drawn cell | 4.49 mV (ff), 2.80 mV (tt), 1.10 mV (ss) | all | extracted (5a3b98e) | missed, open (comparator_layout) |
+| trim_monotonic (own), 8 samples | every code step at least 0.01 LSB | 0.523 LSB (hand run); 0.643 LSB extracted (hand run) | ss | schematic; extracted | met |
+| comparator_noise, tap_shift (own, printed) | | 386 uV rms; +0.06 mV at TAP | ss, all | schematic before the redraw (d1df53f) | printed |
+| comparator lsb (signoff/comparator.toml) | at most 1.0 mV | 0.698, 0.758, 0.746 mV | tt, ss, ff | extracted | met |
+| comparator DRC and LVS | clean | clean, 6,545 um2 | | drawn | met |
+| LU.b and wide-metal spacing (make kit_rules) | 0 violations | 0 and 0, farthest N+ 14.83 um from a tie | | drawn | met |
+| planted faults | each caught | 1 of 1 in `signoff/comparator.toml` (layout: LVS, 5a3b98e); in `signoff/kawa_boost.toml` the segment lines swapped (range rows), divider units 100 times short (model rows) and logic bit index off by one (logic_bench): not run in 5a3b98e, which was stopped first; the divider and logic faults were caught in d1df53f | | | met where run; the segment fault not yet run in CI |
 
-The drawn comparator misses its decision time and its trim range at slow
-after extraction (58 to 73 ns, -15.0 / +14.0 mV), so the whole-circuit and
-offset runs still use its schematic (`doc/layout.rst`, `signoff/pending`).
-That is why offset_cal, although met on the schematic, stands open: the row
-names the extracted comparator. The block benches also ran at the crossings
-of the ranges, outside CI (`doc/crossings.rst`).
+On the drawn and extracted comparator the LSB, the trim range and the
+decision time meet the comparator's rows, but its trip point at code 100000
+(2.80 mV at typical, 4.49 mV at fast) and the offset after calibration
+(5 of 29 samples beyond 3 mV) miss, and the sign-off with the extracted cell
+in every bench runs past the CI limit. These stand open in `signoff/pending`
+(`doc/layout.rst`, `doc/failures/comparator.rst`). The block benches also ran
+at the crossings of the ranges, outside CI, on the earlier schematic
+(`doc/crossings.rst`).
 
 ## Whole-circuit simulation
 
@@ -168,7 +170,7 @@ that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its gate netlist on the kit's cell models for co-simulation (`build/calsar_cosim.vvp`, with its boundary `build/calsar_cosim.spice`) and its RTL for the offset bench, writes the stress probes of the pump (`build/stress/`), draws the comparator (`build/layout/comparator.gds`) and writes the comparator schematic with its wire estimates (`build/comparator_estimated.spice`). |
+| `make` | Synthesises the calibration logic into kit cells (`build/calsar.spice`), compiles its gate netlist on the kit's cell models for co-simulation (`build/calsar_cosim.vvp`, with its boundary `build/calsar_cosim.spice`) and its RTL for the offset bench, writes the stress probes of the pump (`build/stress/`), draws the comparator (`build/layout/comparator.gds`) and writes the comparator schematic with its wire estimates (`build/comparator_estimated.spice`), which the models configuration simulates. |
 | `make run` | Simulates the whole regulator at typical: start-up, then regulation at 50 uA, and prints their figures. It fails only when a run gives none; `make test` judges the rows. |
 | `make test` | The test command. Runs `signoff run` on every configuration in `signoff/`, measures the kit rules LU.b and wide-metal spacing on the drawn comparator (`make kit_rules`), then runs the unit tests with pytest. |
 | `make model` | Builds the real-number regulator model and the logic's self-checking testbench with Verilator (`doc/model.rst`). |
