@@ -352,17 +352,16 @@ drain_plus to plus 5.81 fF against drain_minus to minus 6.41 fF, and
 out_plus to plus 6.23 fF against out_minus to minus 6.55 fF. CKC couples
 0.96 fF to out_plus and 0.02 fF to out_minus. Made equal in a copy of the
 extracted netlist, the couplings onto plus and minus moved the offset by only
-0.3 mV. Cause: not found yet. Fix: none yet. The row comparator_offset stands
-in ``signoff/pending``. Calibration cancels the offset in operation, and the
-row offset_cal is judged on this cell.
+0.3 mV. Cause: not found yet. Fix: none yet. It stands in
+``signoff/pending`` under comparator_layout.
 
 Offset after calibration on the extracted cell
 ----------------------------------------------
 
 In CI run 5a3b98e, the first to judge offset_cal on the extracted
-comparator, the residual offsets at ss_1v08_0c spread from -4.52 to +1.68 mV
-over the samples finished when this note was written, and three of the
-first 17 lay beyond 3 mV. The comparator schematic gave -1.31 to +0.71 mV
+comparator, the residual offsets at ss_1v08_0c spread from -7.22 to +1.68 mV
+over the 29 samples that finished before the run was stopped, and five of
+them lay beyond 3 mV. The comparator schematic gave -1.31 to +0.71 mV
 over 40 samples (CI run d1df53f). Each residual follows from the code that
 the search chose: with CAL high the plus gate samples INN through its own
 switch, and in operation it samples TAP through the other switch, and on the
@@ -370,7 +369,8 @@ drawn cell the trip points of the two paths differ by up to about 3 mV,
 differently in each sample. The driver nets of the two switches differ as
 drawn (track_inp 13.8 fF, track_ref 20.2 fF, track_minus 16.9 fF), so the
 switches open at different times. Cause: not confirmed. Fix: none yet. The
-rows offset_cal and offset_cal_stretch stand in ``signoff/pending``.
+drawn cell's offset_cal stands in ``signoff/pending`` under
+offset_cal_extracted.
 
 Sign-off time with the extracted cell
 -------------------------------------
