@@ -131,9 +131,11 @@ In CI run 5a3b98e, the first with the extracted comparator in every whole-
 circuit run, the regulation run at ff_1v32_70c and 25 uA gave a stress ratio
 of 2.039: the stage-2 driver's B2B output reached 2.69 V against the gate
 node of its own PMOS, so VMID rose about 0.05 V above twice VDD in the
-record. On the comparator schematic the same run gave 1.839 (CI run
-d1df53f), and the other regulation runs of 5a3b98e stayed below 2.0. The
-comparator's offset and the calibrated code (28 at fast) changed with the
-drawn cell, and with them the order of pumped and skipped half-cycles. Cause:
+record. The schematic of the same segmented comparator, with its wire
+estimates, gave 2.0387 in the same run (hand run of ``signoff sim``, 26
+December 2026), so the drawn cell is not the cause. The comparator of before
+the redraw gave 1.839 there (CI run d1df53f), and the other regulation runs
+of 5a3b98e stayed below 2.0. The calibrated code (28 at fast) changed with
+the new DAC, and with it the order of pumped and skipped half-cycles. Cause:
 not found yet. Fix: none yet. The row stress_ratio stands in
 ``signoff/pending``.
