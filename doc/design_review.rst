@@ -340,8 +340,8 @@ of 5a3b98e that started finished.
 - DR-1: core_headroom 3.360 V and core_overdrive 0.189 V at slow (core
   bench, no comparator), met. vplus_mean at slow 2.990 to 3.007 V, met.
 - DR-2: stress_ratio 1.825 to 1.928 over every corner and load except fast
-  and hot at 25 uA, where it is 2.039, missed with the extracted comparator
-  (``doc/failures/lsdrv.rst``); forward bias 0.224 to 0.300 V, met. The
+  and hot at 25 uA, where it is 2.039, missed with the segmented comparator
+  both extracted and as its schematic (``doc/failures/lsdrv.rst``); forward bias 0.224 to 0.300 V, met. The
   start-up gave 1.844 to 1.921 and 0.344 to 0.375 V, met.
 - DR-3 and DR-9: efficiency 54.34 % at typical and 50 uA, met (stretch 55 %
   missed). No-load supply 8.86 uA at typical, met.

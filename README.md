@@ -77,8 +77,8 @@ with its corner. The datasheet is `doc/datasheet.md`.
 | efficiency, 50 uA | at least 45 % | 54.34 % | tt | schematic, comparator extracted | met |
 | efficiency_stretch | at least 55 % | 54.34 % | tt | schematic, comparator extracted | stretch, missed |
 | iq_noload | at most 12 uA | 8.86 uA | tt | schematic, comparator extracted | met |
-| offset_cal, 40 samples | at least 39 of 40 within 3 mV | extracted: 5 of the 29 finished samples beyond 3 mV (-7.22 to +1.68 mV, 5a3b98e); schematic: not yet run on the segmented DAC | ss | comparator extracted or schematic, logic as RTL | open on the extracted cell |
-| offset_cal_stretch | 39 of 40 within 1.5 mV | missed on the extracted cell (5a3b98e) | ss | comparator extracted | stretch, open |
+| offset_cal, 40 samples | at least 39 of 40 within 3 mV | extracted: 5 of the 29 finished samples beyond 3 mV (-7.22 to +1.68 mV, 5a3b98e); schematic of the segmented DAC: 6 of 6 hand-run samples within 3 mV (-2.20 to +0.68 mV) | ss | comparator extracted or schematic, logic as RTL | open on the extracted cell |
+| offset_cal_stretch | 39 of 40 within 1.5 mV | missed on the extracted cell (5a3b98e); 4 of 6 on the schematic (hand run) | ss | comparator extracted; schematic | stretch, missed |
 | offset_precal (printed) | | sigma 3.43 mV, -4.14 to +9.29 mV over 29 samples | ss | comparator extracted (5a3b98e) | printed |
 | vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.980 to 2.996 V | ss | schematic (d1df53f) | met |
 | step, 0 to 50 uA and back | 2.88 to 3.12 V | 2.982 V (ss) to 3.024 V (tt) | all | schematic (d1df53f) | met |
