@@ -329,3 +329,15 @@ voltages as vectors of the same name, so the vector of net ``t0`` (trim bit
 0) was overwritten before the code trace was written. The check of the
 search then counted four invalid steps in a search that was correct. The
 loop variable is now ``t_start``.
+
+Hold samples with the segmented comparator
+------------------------------------------
+
+With the segmented trim DAC (comparator schematic with its wire estimates),
+hold samples 1 and 7 at ss_1v08_0c stopped with "timestep too small" at
+13.07 and 15.04 us, on the deep-N-well diode of the core's isolated well
+(hand run of ``signoff sim signoff/kawa_boost.toml hold``, 26 December
+2026). The other six finished with V+ from 2.964 to 3.026 V. The comparator
+of before the redraw finished all eight samples under the same options (CI
+run d1df53f). Cause: not found yet. Fix: none yet. vplus_mismatch and
+hold_search stand in ``signoff/pending``.
