@@ -80,7 +80,7 @@ with its corner. The datasheet is `doc/datasheet.md`.
 | offset_cal, 40 samples | at least 39 of 40 within 3 mV | extracted: 5 of the 29 finished samples beyond 3 mV (-7.22 to +1.68 mV, 5a3b98e); schematic of the segmented DAC: 6 of 6 hand-run samples within 3 mV (-2.20 to +0.68 mV) | ss | comparator extracted or schematic, logic as RTL | open on the extracted cell |
 | offset_cal_stretch | 39 of 40 within 1.5 mV | missed on the extracted cell (5a3b98e); 4 of 6 on the schematic (hand run) | ss | comparator extracted; schematic | stretch, missed |
 | offset_precal (printed) | | sigma 3.43 mV, -4.14 to +9.29 mV over 29 samples | ss | comparator extracted (5a3b98e) | printed |
-| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.980 to 2.996 V | ss | schematic (d1df53f) | met |
+| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.980 to 2.996 V (d1df53f); segmented schematic: 2.964 to 3.026 V in 6 samples, 2 stopped (hand run) | ss | schematic | open |
 | step, 0 to 50 uA and back | 2.88 to 3.12 V | 2.982 V (ss) to 3.024 V (tt) | all | schematic (d1df53f) | met |
 | model_error | at most 20 mV | 1.78 mV (model 2.9995 V, transistors 2.9977 V) | tt | model and schematic (d1df53f) | met |
 | logic_bench | 0 failures | 0 in 2,771 checks | tt | model with the RTL, Verilator (d1df53f) | met |

@@ -69,7 +69,7 @@ skip periods without.
 | No-load supply current | ss and ff, printed | 6.73 uA (ss) | | 17.40 uA (ff) | printed | schematic, comparator extracted | |
 | Offset after calibration | ss, 40 mismatch samples | -7.22 mV | | 1.68 mV | 3 mV in 39 of 40 | comparator extracted, logic as RTL, 29 of 40 samples | missed: 5 beyond 3 mV, open |
 | Offset before calibration | ss, 40 samples | -4.14 mV | sigma 3.43 mV | 9.29 mV | printed | comparator extracted, 29 samples | |
-| V+ through mismatch | ss, 50 uA, 8 samples | 2.980 V | | 2.996 V | 2.88 to 3.12 V | schematic (d1df53f) | met |
+| V+ through mismatch | ss, 50 uA, 8 samples | 2.980 V | | 2.996 V | 2.88 to 3.12 V | schematic (d1df53f); 2 of 8 samples stop on the segmented schematic | open |
 | V+ after a load step | 0 to 50 uA and back | 2.982 V (ss) | | 3.024 V (tt) | 2.88 to 3.12 V | schematic (d1df53f) | met |
 | Stress ratio, regulation | 0 to 50 uA | 1.825 (ff, 0 uA) | | 2.039 (ff, 25 uA) | at most 2.0 | schematic, comparator extracted | missed, open |
 | Worst junction forward bias, regulation | 0 to 50 uA | 0.224 V (ss) | | 0.300 V (ff) | at most 0.4 V | schematic, comparator extracted | met |
