@@ -58,31 +58,10 @@ xdecouple2 INN VSS cap_cmim w=18u l=18u
 xdecouple3 INN VSS cap_cmim w=18u l=18u
 
 * StrongARM
-* 24 pair units on each side, which set the LSB against the trim units
-xpair0 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair1 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair2 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair3 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair4 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair5 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair6 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair7 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair8 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair9 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair10 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair11 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair12 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair13 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair14 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair15 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair16 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair17 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair18 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair19 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair20 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair21 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair22 drain_plus drain_minus plus minus tail VSS pair_unit
-xpair23 drain_plus drain_minus plus minus tail VSS pair_unit
+* 24 fingers on each side, 2.5 trim units wide each, for an LSB of about
+* 0.6 mV and a range of +-19 mV at slow
+xpair_plus drain_plus plus tail VSS sg13_lv_nmos w=3u l=1.3u m=24
+xpair_minus drain_minus minus tail VSS sg13_lv_nmos w=3u l=1.3u m=24
 * long, so its offset divided by the pair gain stays well below the pair offset
 xlatch_n_plus out_plus out_minus drain_plus VSS sg13_lv_nmos w=1u l=0.5u
 xlatch_n_minus out_minus out_plus drain_minus VSS sg13_lv_nmos w=1u l=0.5u
@@ -181,66 +160,18 @@ xset7_p segment_set7 segment_clear7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * trim units
 * Each unit is a finger on each side, on the pair's gates and tail, with its
 * own drain switch. The three MSBs are seven thermometer segments of eight
-* units, so no code step swaps more than 30 fingers, and the three LSBs are
+* units, whose finger drains are joined on each side, so a segment is one
+* device of eight and no code step swaps more than 30 fingers. The three LSBs are
 * binary groups of 4, 2 and 1 units. A set segment or bit puts its minus
 * fingers on drain_minus, a clear one its plus fingers on drain_plus, so the
 * trip point rises with the code and one code step moves two unit currents.
-xsegment1_0 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment1_1 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment1_2 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment1_3 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment1_4 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment1_5 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment1_6 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment1_7 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_unit
-xsegment2_0 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment2_1 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment2_2 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment2_3 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment2_4 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment2_5 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment2_6 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment2_7 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_unit
-xsegment3_0 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment3_1 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment3_2 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment3_3 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment3_4 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment3_5 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment3_6 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment3_7 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_unit
-xsegment4_0 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment4_1 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment4_2 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment4_3 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment4_4 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment4_5 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment4_6 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment4_7 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_unit
-xsegment5_0 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment5_1 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment5_2 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment5_3 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment5_4 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment5_5 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment5_6 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment5_7 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_unit
-xsegment6_0 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment6_1 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment6_2 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment6_3 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment6_4 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment6_5 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment6_6 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment6_7 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_unit
-xsegment7_0 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
-xsegment7_1 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
-xsegment7_2 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
-xsegment7_3 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
-xsegment7_4 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
-xsegment7_5 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
-xsegment7_6 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
-xsegment7_7 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_unit
+xsegment1 drain_plus drain_minus plus minus tail segment_clear1 segment_set1 VSS trim_segment
+xsegment2 drain_plus drain_minus plus minus tail segment_clear2 segment_set2 VSS trim_segment
+xsegment3 drain_plus drain_minus plus minus tail segment_clear3 segment_set3 VSS trim_segment
+xsegment4 drain_plus drain_minus plus minus tail clear5 T5 VSS trim_segment
+xsegment5 drain_plus drain_minus plus minus tail segment_clear5 segment_set5 VSS trim_segment
+xsegment6 drain_plus drain_minus plus minus tail segment_clear6 segment_set6 VSS trim_segment
+xsegment7 drain_plus drain_minus plus minus tail segment_clear7 segment_set7 VSS trim_segment
 xbit2_0 drain_plus drain_minus plus minus tail clear2 T2 VSS trim_unit
 xbit2_1 drain_plus drain_minus plus minus tail clear2 T2 VSS trim_unit
 xbit2_2 drain_plus drain_minus plus minus tail clear2 T2 VSS trim_unit
@@ -265,12 +196,12 @@ xswitch_plus drain_plus on_plus finger_plus VSS sg13_lv_nmos w=0.15u l=0.13u
 xswitch_minus drain_minus on_minus finger_minus VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends trim_unit
 
-* input pair unit, at the trim unit's length
-.subckt pair_unit drain_plus drain_minus plus minus tail VSS
-* 2.5 trim units wide, for an LSB of about 0.6 mV and a range of +-19 mV at
-* slow
-xfinger_plus drain_plus plus tail VSS sg13_lv_nmos w=3u l=1.3u
-xfinger_minus drain_minus minus tail VSS sg13_lv_nmos w=3u l=1.3u
-.ends pair_unit
+* thermometer segment, eight trim units whose finger drains are joined
+.subckt trim_segment drain_plus drain_minus plus minus tail on_plus on_minus VSS
+xfinger_plus finger_plus plus tail VSS sg13_lv_nmos w=1.2u l=1.3u m=8
+xfinger_minus finger_minus minus tail VSS sg13_lv_nmos w=1.2u l=1.3u m=8
+xswitch_plus drain_plus on_plus finger_plus VSS sg13_lv_nmos w=0.15u l=0.13u m=8
+xswitch_minus drain_minus on_minus finger_minus VSS sg13_lv_nmos w=0.15u l=0.13u m=8
+.ends trim_segment
 
 .ends comparator
