@@ -50,7 +50,12 @@ on drain_plus or drain_minus, and a single switch sits at each row end and on
 each side of the middle. Each switch is joined to its own finger's drain by a
 Metal1 strap of about 0.5 um. The generators cannot let the two devices share
 diffusion, because the switch gate would end 0.04 um from the finger's
-diffusion. No group net crosses the array. The switch gates of a row reach the
+diffusion. In a segment row the eight plus finger drains are also joined by
+one Metal3 line along the row, and the eight minus finger drains by another,
+so the segment is one device of eight on each side, as in the schematic. The
+two lines run 0.42 um either side of the tail line, plus on the gate side and
+minus on the drain side, and each is 44.5 um long. The binary row keeps one
+inner node for each unit. No group net crosses the array. The switch gates of a row reach the
 lines of that row's segment, which run along the row in its gate channel.
 
 Rows face each other in pairs. Two rows share a drain channel, which holds
@@ -99,6 +104,11 @@ Taps, wells and decoupling
 The array's taps are P+ lines at the middle and at both edges, tied to VSS
 in every row. The tie sits in the wider of the two gaps between the row's
 tail line and its channels, clear of the drain tracks that pass the middle.
+In a segment row the middle tie lies just beyond the joining line on the
+gate side, and a Metal3 stub on each VSS shield mirrors its pads on the drain
+side, so both joining lines pass the same metal at the middle. The drain
+tracks' pads on the spines stretch towards the tail spine to leave room for
+the stubs.
 No N+ area is more than 14.9 um from a tie (LU.b allows 20 um).
 Every NMOS logic row sits in a P+ ring and every PMOS row in an N-well with
 an N+ ring.

@@ -27,6 +27,7 @@ set tap_gap 0.5
 set drain_pitch 1.0
 set gate_pitch 0.48
 set spine_pitch 0.6
+set join_offset 0.42
 set trim_below {segment6 segment4 segment2 binary}
 set trim_above {segment1 segment3 segment5 segment7}
 set binary_slots {2 1 0 2 2 fixed 1 2}
@@ -895,6 +896,26 @@ proc tap_stack {x y} {
     via via3 m3 v m4 v $x $y
 }
 
+# a finger drain up to its segment's joining line
+proc join_via {x y} {
+    via via1 m1 v m2 s $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via2 m2 s m3 h $x $y
+}
+
+# A segment row's tap reaches its shield through pads no taller than a line,
+# stretched outwards, so its Metal3 keeps the rule space to the joining line.
+proc tie_stack {x y} {
+    set outer [expr {$x < 0 ? -1 : 1}]
+    via via1 m1 h m2 h $x $y
+    rect m2 [expr {min($x, $x + $outer * 0.35) - 0.15}] [expr {$y - 0.15}] \
+        [expr {max($x, $x + $outer * 0.35) + 0.15}] [expr {$y + 0.15}]
+    via via2 m2 h m3 h $x $y
+    rect m3 [expr {min($x, $x + $outer * 0.65) - 0.1}] [expr {$y - 0.1}] \
+        [expr {max($x, $x + $outer * 0.65) + 0.1}] [expr {$y + 0.1}]
+    via via3 m3 h m4 v $x $y
+}
+
 # a source column to the row's tail line
 proc tail_via {x y} {
     via via1 m1 v m2 s $x $y
@@ -1000,6 +1021,25 @@ for {set r 0} {$r < $array_count} {incr r} {
             }
         }
     }
+    if {![string match segment* $kind]} {continue}
+
+    # join the segment's finger drains of each side on Metal3, plus on the
+    # gate side of the tail line and minus on the drain side
+    foreach polarity {plus minus} {
+        set side [expr {($polarity eq "plus") == $up ? 1 : -1}]
+        set line_y [expr {$tail_y + $side * $join_offset}]
+        set xs {}
+        dict for {key dx} $drains {
+            lassign [split $key ,] s end
+            if {[drain_side $s $end] ne $polarity} {continue}
+            join_via $dx $line_y
+            lappend xs $dx
+        }
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$line_y - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$line_y + 0.1}]
+        puts [format "  %s drains joined over %.2f um" $polarity \
+            [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -1021,14 +1061,29 @@ for {set r 0} {$r < $array_count} {incr r} {
     set below [tcl::mathfunc::max {*}[lmap net $channel_nets($r) {set array_track($r,$net)}]]
     set above [tcl::mathfunc::min {*}[lmap net $channel_nets([expr {$r + 1}]) \
         {set array_track([expr {$r + 1}],$net)}]]
-    if {$above - $tail_y > $tail_y - $below} {
-        set ym [expr {($tail_y + $above) / 2.0}]
+    set wider [expr {$above - $tail_y > $tail_y - $below ? $above : $below}]
+    set ym [expr {($tail_y + $wider) / 2.0}]
+
+    # Beyond a segment's joining line, the middle tie moves out by one line
+    # pitch. A Metal3 stub on each shield mirrors its pads across the tail
+    # line, so the plus and minus lines see the same metal.
+    if {[string match segment* [lindex $array_rows $r]]} {
+        set offset [expr {($wider > $tail_y ? 2 : -2) * $join_offset}]
+        set yc [expr {$tail_y + $offset}]
+        set ys [expr {$tail_y - $offset}]
+        rect m1 [expr {-$shield - 0.15}] [expr {$yc - 0.15}] [expr {$shield + 0.15}] [expr {$yc + 0.15}]
+        foreach xt [list -$shield $shield] {
+            tie_stack $xt $yc
+            set outer [expr {$xt < 0 ? $xt - 0.65 : $xt + 0.65}]
+            rect m3 [expr {min($xt, $outer) - 0.1}] [expr {$ys - 0.1}] \
+                [expr {max($xt, $outer) + 0.1}] [expr {$ys + 0.1}]
+            via via3 m3 h m4 v $xt $ys
+        }
     } else {
-        set ym [expr {($tail_y + $below) / 2.0}]
-    }
-    rect m1 [expr {-$shield - 0.15}] [expr {$ym - 0.15}] [expr {$shield + 0.15}] [expr {$ym + 0.15}]
-    foreach xt [list -$shield $shield] {
-        tap_stack $xt $ym
+        rect m1 [expr {-$shield - 0.15}] [expr {$ym - 0.15}] [expr {$shield + 0.15}] [expr {$ym + 0.15}]
+        foreach xt [list -$shield $shield] {
+            tap_stack $xt $ym
+        }
     }
     foreach xt [list $edge_x [expr {-$edge_x}]] {
         tap_via $xt $ym
@@ -1060,7 +1115,16 @@ dict for {key xs} $array_stubs {
         }
         via via2 m2 h m3 h $xe $ty
         via via3 m3 h m4 v $xe $ty
-        rect m3 [expr {$xe - 0.4}] [expr {$ty - 0.1}] [expr {$xe + 0.4}] [expr {$ty + 0.1}]
+
+        # Drain pads stretch towards the tail spine, clear of the balance
+        # stubs on the shields.
+        if {[string match drain_* $net]} {
+            set inner [expr {$xe < 0 ? $xe + 0.5 : $xe - 0.5}]
+            rect m3 [expr {min($xe, $inner) - 0.15}] [expr {$ty - 0.1}] \
+                [expr {max($xe, $inner) + 0.15}] [expr {$ty + 0.1}]
+        } else {
+            rect m3 [expr {$xe - 0.4}] [expr {$ty - 0.1}] [expr {$xe + 0.4}] [expr {$ty + 0.1}]
+        }
     } else {
         set xe [dict get $trunk_x $net]
         via via2 m2 h m3 h $xe $ty
