@@ -10,7 +10,7 @@ kawa-boost regulation testbench
 
 * supply up from t = 0, EN mid-cycle, the load on once CAL_DONE is high
 .param iload=50u supply_start={vdd} ramp=10n t_en=0.31u clk_delay=125n
-.param settle={iload > 0 ? 3u : 0} settle_events={iload > 0 ? 0 : 2}
+.param settle={iload > 0 ? 8u : 0} settle_events={iload > 0 ? 0 : 2}
 .param events={iload > 0 ? 20 : 3}
 .param t_first={iload > 0 ? 14u : 40u} t_step={iload > 0 ? 2u : 4u} t_limit=150u
 .csparam t_en={t_en}
@@ -32,11 +32,13 @@ bload_level load_level 0 v = {iload} * min(1, max(0, (v(cal_done) - {0.25 * vdd}
 
 .control
 * run in steps until the record after settling holds enough pump events
-* With load the record starts 3 us after CAL_DONE and holds 20 pumped
-* half-cycles. Without load the first event after CAL_DONE starts from the
-* held state and lifts VMID by about 0.13 V at slow, which the long skip
-* period after it keeps, so the record starts after the second event and
-* ends at the third event after that, which closes two whole skip periods.
+* With load the record starts 8 us after CAL_DONE and holds 20 pumped
+* half-cycles. The wait covers the divider, which needs about 5 us to settle
+* once the comparator starts to sample TAP. Without load the first event
+* after CAL_DONE starts from the held state and lifts VMID by about 0.13 V at
+* slow, which the long skip period after it keeps, so the record starts after
+* the second event and ends at the third event after that, which closes two
+* whole skip periods.
 let checkpoint = t_first
 let enough = 0
 stop when time > $&checkpoint

@@ -1,5 +1,5 @@
 * time-step grid after each CLK edge, written by benches/time_grid.py
-* 0.5 ns breakpoints from 0 to 30 ns after each rising edge, 0 to 8 ns after each falling edge
+* breakpoints every 0.5 ns from 0 to 30 ns after each rising edge, every 0.5 ns from 0 to 8 ns after each falling edge, every 1 ns from 35 to 75 ns after each falling edge
 vgrid grid 0 pwl(
 + 0n 0
 + 0.5n 0
@@ -79,6 +79,47 @@ vgrid grid 0 pwl(
 + {0.5 / fclk + 7e-09} 0
 + {0.5 / fclk + 7.5e-09} 0
 + {0.5 / fclk + 8e-09} 0
++ {0.5 / fclk + 3.5e-08} 0
++ {0.5 / fclk + 3.6e-08} 0
++ {0.5 / fclk + 3.7e-08} 0
++ {0.5 / fclk + 3.8e-08} 0
++ {0.5 / fclk + 3.9e-08} 0
++ {0.5 / fclk + 4e-08} 0
++ {0.5 / fclk + 4.1e-08} 0
++ {0.5 / fclk + 4.2e-08} 0
++ {0.5 / fclk + 4.3e-08} 0
++ {0.5 / fclk + 4.4e-08} 0
++ {0.5 / fclk + 4.5e-08} 0
++ {0.5 / fclk + 4.6e-08} 0
++ {0.5 / fclk + 4.7e-08} 0
++ {0.5 / fclk + 4.8e-08} 0
++ {0.5 / fclk + 4.9e-08} 0
++ {0.5 / fclk + 5e-08} 0
++ {0.5 / fclk + 5.1e-08} 0
++ {0.5 / fclk + 5.2e-08} 0
++ {0.5 / fclk + 5.3e-08} 0
++ {0.5 / fclk + 5.4e-08} 0
++ {0.5 / fclk + 5.5e-08} 0
++ {0.5 / fclk + 5.6e-08} 0
++ {0.5 / fclk + 5.7e-08} 0
++ {0.5 / fclk + 5.8e-08} 0
++ {0.5 / fclk + 5.9e-08} 0
++ {0.5 / fclk + 6e-08} 0
++ {0.5 / fclk + 6.1e-08} 0
++ {0.5 / fclk + 6.2e-08} 0
++ {0.5 / fclk + 6.3e-08} 0
++ {0.5 / fclk + 6.4e-08} 0
++ {0.5 / fclk + 6.5e-08} 0
++ {0.5 / fclk + 6.6e-08} 0
++ {0.5 / fclk + 6.7e-08} 0
++ {0.5 / fclk + 6.8e-08} 0
++ {0.5 / fclk + 6.9e-08} 0
++ {0.5 / fclk + 7e-08} 0
++ {0.5 / fclk + 7.1e-08} 0
++ {0.5 / fclk + 7.2e-08} 0
++ {0.5 / fclk + 7.3e-08} 0
++ {0.5 / fclk + 7.4e-08} 0
++ {0.5 / fclk + 7.5e-08} 0
 + {1 / fclk} 0
 + ) r=0 td={clk_delay}
 rgrid grid 0 1k

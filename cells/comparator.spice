@@ -38,16 +38,18 @@ xinv_minus_p track_minus_low track_minus VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * input sampling switches, identical on both sides
 * They track while CKC is low and hold through the decision, so the kickback
 * stays on the gates and TAP and VREF see no charge that depends on CAL.
-* settles the gate in a few ns at 0.6 V
-xplus_inp_n plus track_inp INP VSS sg13_lv_nmos w=0.5u l=0.13u
-xplus_inp_p plus track_inp_low INP VDD sg13_lv_pmos w=0.5u l=0.13u
-xplus_inn_n plus track_ref INN VSS sg13_lv_nmos w=0.5u l=0.13u
-xplus_inn_p plus track_ref_low INN VDD sg13_lv_pmos w=0.5u l=0.13u
-xminus_inn_n minus track_minus INN VSS sg13_lv_nmos w=0.5u l=0.13u
-xminus_inn_p minus track_minus_low INN VDD sg13_lv_pmos w=0.5u l=0.13u
+* Wide, because the decision kicks the 2.5 pF of gates down by about 0.3 V
+* and both gates must settle alike before CKC rises, through either path,
+* at slow where both devices are near threshold at 0.6 V.
+xplus_inp_n plus track_inp INP VSS sg13_lv_nmos w=2u l=0.13u
+xplus_inp_p plus track_inp_low INP VDD sg13_lv_pmos w=2u l=0.13u
+xplus_inn_n plus track_ref INN VSS sg13_lv_nmos w=2u l=0.13u
+xplus_inn_p plus track_ref_low INN VDD sg13_lv_pmos w=2u l=0.13u
+xminus_inn_n minus track_minus INN VSS sg13_lv_nmos w=2u l=0.13u
+xminus_inn_p minus track_minus_low INN VDD sg13_lv_pmos w=2u l=0.13u
 * always off, matches the idle switch of the positive side
-xminus_inp_n minus VSS INP VSS sg13_lv_nmos w=0.5u l=0.13u
-xminus_inp_p minus VDD INP VDD sg13_lv_pmos w=0.5u l=0.13u
+xminus_inp_n minus VSS INP VSS sg13_lv_nmos w=2u l=0.13u
+xminus_inp_p minus VDD INP VDD sg13_lv_pmos w=2u l=0.13u
 
 * reference decoupling, bottom plate on VSS
 * 2 pF, the sampling charge settles through 10 kohm in reset

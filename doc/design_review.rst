@@ -169,7 +169,7 @@ runs repeated and varied. Nine findings followed, all serious.
      - The load ran from t = 0 while the pump waited for CAL_DONE, and the
        window opened on the recovery.
      - The regulation and hold load switches on with CAL_DONE. The record
-       starts 3 us after CAL_DONE (LD-3), and a record whose halves (split
+       starts 8 us after CAL_DONE (LD-3), and a record whose halves (split
        at a pump event) differ by more than 5 mV in mean V+ gives no figure.
      - Rows vplus_mean, ripple_pp, vplus_mismatch; ``meas/regulation.py``
        and its tests.
@@ -246,6 +246,7 @@ with the logic in co-simulation. Eight findings followed, all serious.
        output cells. Every inner net of the comparator and the clock
        generator has an estimated wire load. A grid of breakpoints 0.5 ns
        apart covers 30 ns after each CLK rising edge and 8 ns after each
+       falling edge, and one 1 ns apart covers 35 to 75 ns after each
        falling edge, with gear, reltol 1e-3 and chgtol 1e-15. The pump is
        held at its running levels until CAL_DONE in place of ``.ic``. The
        pending reasons say only what a run showed.
@@ -267,7 +268,8 @@ with the logic in co-simulation. Eight findings followed, all serious.
        1 mV, 4 of 10 events at typical and 50 uA.
      - Mean V+ over the settled record from its first to its last pump
        event, and ripple from the first event to the end. The record starts
-       3 us after CAL_DONE and holds at least 20 pump events with load. The
+       8 us after CAL_DONE, once the divider has settled from the change of
+       mode, and holds at least 20 pump events with load. The
        matched window serves only efficiency and supply current.
      - Rows vplus_mean and ripple_pp at every corner and load:
        mean 2.992 to 3.013 V, ripple at most 41.9 mV (ff, 50 uA), met.

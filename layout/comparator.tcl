@@ -214,13 +214,13 @@ set switch_p_left {
     nor_inp_p1  pmos 0.6 0.13 1 {D nor_inp_stack G CAL S VDD}
     nor_inp_p2  pmos 0.6 0.13 1 {D track_inp G CKC S nor_inp_stack}
     inv_inp_p   pmos 0.6 0.13 1 {D track_inp_low G track_inp S VDD}
-    plus_inp_p  pmos 0.5 0.13 1 {D INP G track_inp_low S plus}
-    plus_inn_p  pmos 0.5 0.13 1 {D plus G track_ref_low S INN}
+    plus_inp_p  pmos 1.0 0.13 2 {D INP G track_inp_low S plus}
+    plus_inn_p  pmos 1.0 0.13 2 {D plus G track_ref_low S INN}
 }
 
 set switch_p_right {
-    minus_inn_p pmos 0.5 0.13 1 {D INN G track_minus_low S minus}
-    minus_inp_p pmos 0.5 0.13 1 {D minus G VDD S INP}
+    minus_inn_p pmos 1.0 0.13 2 {D INN G track_minus_low S minus}
+    minus_inp_p pmos 1.0 0.13 2 {D minus G VDD S INP}
     inv_minus_p pmos 0.6 0.13 1 {D track_minus_low G track_minus S VDD}
     nor_minus_p2 pmos 0.6 0.13 1 {D track_minus G CKC S nor_minus_stack}
     nor_minus_p1 pmos 0.6 0.13 1 {D nor_minus_stack G VSS S VDD}
@@ -238,13 +238,13 @@ set switch_n_left {
     nor_inp_n1  nmos 0.3 0.13 1 {D track_inp G CKC S VSS}
     nor_inp_n2  nmos 0.3 0.13 1 {D track_inp G CAL S VSS}
     inv_inp_n   nmos 0.3 0.13 1 {D track_inp_low G track_inp S VSS}
-    plus_inp_n  nmos 0.5 0.13 1 {D INP G track_inp S plus}
-    plus_inn_n  nmos 0.5 0.13 1 {D plus G track_ref S INN}
+    plus_inp_n  nmos 1.0 0.13 2 {D INP G track_inp S plus}
+    plus_inn_n  nmos 1.0 0.13 2 {D plus G track_ref S INN}
 }
 
 set switch_n_right {
-    minus_inn_n nmos 0.5 0.13 1 {D INN G track_minus S minus}
-    minus_inp_n nmos 0.5 0.13 1 {D minus G VSS S INP}
+    minus_inn_n nmos 1.0 0.13 2 {D INN G track_minus S minus}
+    minus_inp_n nmos 1.0 0.13 2 {D minus G VSS S INP}
     inv_minus_n nmos 0.3 0.13 1 {D track_minus_low G track_minus S VSS}
     nor_minus_n1 nmos 0.3 0.13 1 {D track_minus G CKC S VSS}
     nor_minus_n2 nmos 0.3 0.13 1 {D track_minus G VSS S VSS}

@@ -361,16 +361,72 @@ Offset after calibration on the extracted cell
 In CI run 5a3b98e, the first to judge offset_cal on the extracted
 comparator, the residual offsets at ss_1v08_0c spread from -7.22 to +1.68 mV
 over the 29 samples that finished before the run was stopped, and five of
-them lay beyond 3 mV. The comparator schematic gave -1.31 to +0.71 mV
-over 40 samples (CI run d1df53f). Each residual follows from the code that
-the search chose: with CAL high the plus gate samples INN through its own
+them lay beyond 3 mV. With CAL high the plus gate samples INN through its own
 switch, and in operation it samples TAP through the other switch, and on the
-drawn cell the trip points of the two paths differ by up to about 3 mV,
-differently in each sample. The driver nets of the two switches differ as
-drawn (track_inp 13.8 fF, track_ref 20.2 fF, track_minus 16.9 fF), so the
-switches open at different times. Cause: not confirmed. Fix: none yet. The
-drawn cell's offset_cal stands in ``signoff/pending`` under
-offset_cal_extracted.
+drawn cell the trip points of the two paths differed by up to about 3 mV,
+differently in each sample. The schematic showed the same in a smaller
+measure: in the submission CI run of commit a8c6314, 3 of its 40 samples
+calibrated beyond 3 mV (offset_cal 0.925) and 19 beyond 1.5 mV.
+
+Cause: the gates had not settled when tracking ended. The decision pulls
+both gates down by about 0.3 V through the pair's gate-source capacitance,
+and the 0.5 um input switches, near threshold at 0.6 V at slow, brought
+them back with a time constant of about 90 ns within the 125 ns that CKC is
+low. At the end of tracking the plus gate sat 5 to 7 mV above its source and
+the minus gate about 6 mV above, and the difference changed by about 2 mV
+between the CAL path and the operating path, which is what the search then
+left as offset (sample 5 at slow, schematic: code 35 where 38 was right,
+-2.21 mV after calibration).
+
+Fix: the eight input switches are 2 um wide (two 1 um fingers). At the end
+of tracking both gates now sit about 0.7 mV above their source, alike on
+both sides to within 0.1 mV, in either mode. Six samples at ss_1v08_0c
+calibrated to -0.23 to +0.43 mV on the schematic, against -1.93 to +1.33 mV
+with the same draws and 0.5 um switches, and three samples of the extracted
+cell calibrated to -0.01 to +0.28 mV (hand runs of ``signoff sim
+signoff/kawa_boost.toml offset``, 26 December 2026, the extracted cell by a
+copy of the configuration with the comparator's layout key).
+
+Segments simulated unit by unit
+-------------------------------
+
+Each trim unit had its own inner node between finger and drain switch, so
+the schematic carried 64 units of four devices and 128 inner nodes, most of
+them floating behind an open switch. An offset sample took 400 to 590 s of
+one core against about 94 s for the binary DAC, and the whole-circuit runs
+took about 1.8 times as long (28.6 against 15.8 s a simulated microsecond at
+typical and 25 uA, the same deck with the segments merged). The submission
+CI run of commit a8c6314 took 98 minutes.
+
+Fix: the eight units of each thermometer segment have their finger drains
+joined on each side (two Metal3 lines along the segment's row), so each
+segment is one finger device and one switch device of eight per side, and
+the pair is one device of 24 per side. LVS merges the drawn fingers into
+these devices. An offset sample now takes about 80 s of one core. The
+binary units keep their own inner nodes.
+
+Divider settling after CAL_DONE
+-------------------------------
+
+With the 2 um input switches, the regulation runs at typical and at fast
+with 50 uA gave no figures, because the two halves of their record differed
+by 5.3 and 7.7 mV. V+ fell about 15 mV below its level after CAL_DONE and
+climbed back over 10 to 20 us.
+
+Cause: CAL falls about 1 ns after CKC, at the start of a tracking phase. The
+decision had pulled the plus gate about 0.43 V down, and in that first
+nanosecond the gate drew its charge from INN, but the rise of the tail then
+pushed the charge back into TAP, through the other switch. TAP rose 4.3 mV in
+20 ns at fast and 50 uA, and behind the divider's 480 kohm it took about
+4 us a time constant to return, to the 0.4 mV by which the sampling holds it
+above the divided V+ in every period (*diagnosis*: the deck of that run with
+TAP and the gates saved, 26 December 2026). While TAP read high the skip
+loop held V+ low.
+
+Fix: none in the cell yet. A latch that lets CAL change the switches only
+while CKC is high would keep the whole tracking phase in one mode. The record
+of a loaded regulation run now starts 8 us after CAL_DONE in place of 3 us,
+so that the record holds the settled loop.
 
 Sign-off time with the extracted cell
 -------------------------------------

@@ -158,10 +158,12 @@ Five changes together make every whole-circuit run finish:
    (variant H below) stopped three runs of twelve in the comparator's
    regeneration, and with them (variant W) the same three runs finished.
 3. A grid of breakpoints, 0.5 ns apart, covers 0 to 30 ns after each CLK
-   rising edge and 0 to 8 ns after each falling edge
-   (``benches/time_grid.inc``, written by ``benches/time_grid.py``). After
-   each breakpoint ngspice restarts with a step of a tenth of the spacing, so
-   no step inside the windows exceeds about 0.2 ns.
+   rising edge and 0 to 8 ns after each falling edge, and a grid 1 ns apart
+   covers 35 to 75 ns after each falling edge, where the assist pair of the
+   stage-2 drivers turns on in a pumped half-cycle (``benches/time_grid.inc``,
+   written by ``benches/time_grid.py``). After each breakpoint ngspice
+   restarts with a step of a tenth of the spacing, so no step inside the
+   windows exceeds about 0.2 ns, or about 0.5 ns in the assist window.
 4. The options are gear with reltol 1e-3 and chgtol 1e-15. The tight charge
    tolerance stays: without it (variants E, I and J) runs stopped even on the
    grid. The calibration deck keeps reltol 1e-4 for its kit flip-flops.
@@ -330,14 +332,23 @@ voltages as vectors of the same name, so the vector of net ``t0`` (trim bit
 search then counted four invalid steps in a search that was correct. The
 loop variable is now ``t_start``.
 
-Hold samples with the segmented comparator
-------------------------------------------
+Stops at the assist edge with the segmented comparator
+-------------------------------------------------------
 
-With the segmented trim DAC (comparator schematic with its wire estimates),
-hold samples 1 and 7 at ss_1v08_0c stopped with "timestep too small" at
-13.07 and 15.04 us, on the deep-N-well diode of the core's isolated well
-(hand run of ``signoff sim signoff/kawa_boost.toml hold``, 26 December
-2026). The other six finished with V+ from 2.964 to 3.026 V. The comparator
-of before the redraw finished all eight samples under the same options (CI
-run d1df53f). Cause: not found yet. Fix: none yet. vplus_mismatch and
-hold_search stand in ``signoff/pending``.
+With the segmented trim DAC, before its segments were merged, the submission
+CI run of commit a8c6314 stopped the regulation run at typical and 25 uA at
+13.80 us, and hold samples 1 and 7 at slow at 13.07 and 15.04 us, with
+"timestep too small" on the deep-N-well diode of the core's isolated well.
+The three stops lay 45.5, 68.3 and 40.0 ns after a CLK falling edge, in the
+span where the assist pair of the stage-2 drivers turns on (variants J and H2
+above stopped there too), outside the grid windows of the time. The
+comparator of before the redraw had finished every run (CI run d1df53f),
+which shows only that these stops depend on the whole netlist.
+
+Fix: the grid gains breakpoints every 1 ns from 35 to 75 ns after each
+falling edge. Copies of the three stopped decks (*diagnosis*: only the grid
+line changed) ran past their stop times, the hold samples to the end of
+their runs and the regulation deck to 16 us, where it was ended by hand.
+With the merged segments the whole set of start-up, regulation, step, hold
+and calibration runs then finished at every corner (hand run of ``signoff
+sim``, 26 December 2026).

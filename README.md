@@ -31,7 +31,7 @@ the comparator offset.
 | clkgen | `cells/clkgen.spice` | Clock input buffer, toggle flip-flop with skip gating, phases P1 to P4, comparator clock CKC and gated logic clock CKL |
 | lsdrv | `cells/lsdrv.spice` | Break-before-make drivers on VDD, two cross-coupled level shifters to VMID and slew-limited drivers on VMID |
 | divider | `cells/divider.spice` | Five 600 kohm rhigh units with MIM compensation in the inverse ratio |
-| comparator | `cells/comparator.spice` | Input and calibration switches, StrongARM with SR latch, 6-bit trim current DAC of 63 unit fingers on the pair's gates and tail (three MSBs as seven thermometer segments, three LSBs binary), each finger with its own drain switch; drawn in `layout/comparator.tcl` |
+| comparator | `cells/comparator.spice` | Input and calibration switches, StrongARM with SR latch, 6-bit trim current DAC of 63 unit fingers on the pair's gates and tail (three MSBs as seven thermometer segments of eight fingers with joined drains, three LSBs binary), each finger with its own drain switch; drawn in `layout/comparator.tcl` |
 | calsar | `rtl/calsar.sv` | Calibration logic, mapped by Yosys to the kit's standard cells in `build/calsar.spice` |
 | kawa_boost | `cells/kawa_boost.spice` | The top, which only connects the blocks |
 
@@ -138,7 +138,9 @@ by the kit's Liberty.
 The kit's MOS models make one failed Newton solve fatal in ngspice, so the
 benches keep the time step short where the circuit switches: a grid of
 breakpoints 0.5 ns apart covers 30 ns after each CLK rising edge and 8 ns
-after each falling edge (`benches/time_grid.inc`), with gear integration,
+after each falling edge, and one 1 ns apart covers 35 to 75 ns after each
+falling edge, where the stage-2 drivers' assist pair turns on
+(`benches/time_grid.inc`), with gear integration,
 reltol 1e-3 and chgtol 1e-15. The regulation, step and hold benches hold VMID
 and V+ at their running levels through 100 ohm until CAL_DONE, in place of
 initial conditions. `doc/failures/numerics.rst` has the cause and the
