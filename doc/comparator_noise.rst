@@ -60,8 +60,16 @@ comparator_noise --corner ss_1v08_0c`` on 25 December 2026 at 06:03 UTC, on
 commit 1740ed6 with the working tree of that day, in ngspice 45. The
 comparator is the schematic of that day, before the DAC was segmented and the
 cell redrawn, with its wire estimates, as ``signoff/kawa_boost.toml``
-simulated it then, at ss_1v08_0c (slow MOS, 1.08 V, 0 C). The bench now runs
-on the extracted cell in CI (row comparator_noise, printed).
+simulated it then, at ss_1v08_0c (slow MOS, 1.08 V, 0 C).
+
+On the present schematic, with the segmented DAC and the 2 um input switches
+(CI run 8516eb2, row comparator_noise, printed), the same bench gives an
+integration time of 4.58 ns and a tail current of 63.1 uA, gate
+capacitances of 338 fF tracking and 468 fF integrating, 55 uV of
+integration noise, 194 uV on the gates while tracking and 140 uV sampled,
+150 uV rms in all, or 15 % of the 3 mV budget at three sigma. The larger
+gates of the segmented DAC lower the sampled noise. The table below keeps
+the figures of 25 December 2026.
 
 .. list-table::
    :header-rows: 1

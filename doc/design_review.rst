@@ -250,10 +250,10 @@ with the logic in co-simulation. Eight findings followed, all serious.
        falling edge, with gear, reltol 1e-3 and chgtol 1e-15. The pump is
        held at its running levels until CAL_DONE in place of ``.ic``. The
        pending reasons say only what a run showed.
-     - Every whole-circuit run in CI finished: 3 start-ups, 9 regulation
-       runs, 3 load steps, 8 hold samples, 3 calibrations with the logic as
-       kit cells, and the model bench's own run. The table of variants in
-       ``doc/failures/numerics.rst``.
+     - Every whole-circuit run in CI run 8516eb2 finished: 3 start-ups, 9
+       regulation runs, 3 load steps, 8 hold samples, 3 calibrations with
+       the logic as kit cells, and the model bench's own run. The table of
+       variants in ``doc/failures/numerics.rst``.
    * - LD-2
      - The RTL in co-simulation never reset when EN was low from time zero
        with the logic clock held, so every output stayed unknown.
@@ -271,8 +271,10 @@ with the logic in co-simulation. Eight findings followed, all serious.
        8 us after CAL_DONE, once the divider has settled from the change of
        mode, and holds at least 20 pump events with load. The
        matched window serves only efficiency and supply current.
-     - Rows vplus_mean and ripple_pp at every corner and load:
-       mean 2.992 to 3.013 V, ripple at most 41.9 mV (ff, 50 uA), met.
+     - Rows vplus_mean and ripple_pp at every corner and load: mean 2.990
+       to 3.015 V, ripple at most 41.9 mV (ff, 50 uA), met (CI run
+       8516eb2). Hold sample 3 at slow still gave no figure, because its
+       halves differed by 5.3 mV (``signoff/pending``).
    * - LD-4
      - The no-load runs ended after two events, so the fast corner gave no
        figure.
@@ -281,18 +283,22 @@ with the logic in co-simulation. Eight findings followed, all serious.
        to the third event after it, two whole skip periods. A record with
        fewer events gives no figure.
      - Rows vplus_mean and ripple_pp at 0 uA and iq_noload at typical:
-       3.009 to 3.013 V, 21.5 to 34.2 mV, and 6.53 uA at typical, met.
+       3.009 to 3.015 V, 21.7 to 34.1 mV, and 7.68 uA at typical, met (CI
+       run 8516eb2).
    * - LD-5
      - offset_cal was reported met, but judged on the comparator schematic,
        while the row is on the extracted comparator.
      - CI run 5a3b98e gave the comparator its layout key in
-       ``signoff/kawa_boost.toml``, so the offset deck and every
-       whole-circuit deck simulated the extracted cell. That run would have
-       passed the CI limit, so the key is out again and the rows stand open.
-     - Row offset_cal on the extracted comparator: 5 of the 29 finished
-       samples beyond 3 mV (-7.22 to +1.68 mV) in CI run 5a3b98e, missed.
-       It stands in ``signoff/pending`` (offset_cal_extracted,
-       ``doc/failures/comparator.rst``).
+       ``signoff/kawa_boost.toml`` and would have passed the CI limit, and
+       on the drawn cell the CAL path and the operating path differed by up
+       to 3 mV. The gates had not settled when tracking ended, so the input
+       switches are now 2 um wide. An offset sample of the extracted cell
+       still takes four to five times as long as of the schematic, so the
+       models configuration keeps the schematic.
+     - Row offset_cal on the schematic: 40 of 40 within 0.51 mV (CI run
+       8516eb2), met. On the extracted cell 6 hand-run samples calibrated
+       to -0.08 to +0.28 mV, and the 40-sample judgement stands in
+       ``signoff/pending`` (offset_cal_extracted).
    * - LD-6
      - The trim fingers and their drain switches were too small for the
        matching that the search needs, the model's trim coverage took an
@@ -301,13 +307,13 @@ with the logic in co-simulation. Eight findings followed, all serious.
      - The three MSBs are seven thermometer segments of eight units and the
        three LSBs binary groups, so no code step swaps more than 30
        fingers. Each unit is a 1.2/1.3 um finger per side (about 10 %
-       spread) with its own drain switch. A DC sweep of all 64 codes over
-       eight samples at slow gives the smallest step. The model draws every
-       unit's weight with a spread, and the documents state the DAC as
-       built (fingers on the pair's own gates and tail).
-     - Row trim_monotonic, extracted: smallest code step 0.64 to 0.91 LSB over eight
-       samples at slow, unit spread estimated at 4.0 to 11.3 % (hand run
-       of the bench, 26 December 2026). Model: every step positive in
+       spread) with its own drain switch, and the finger drains of a
+       segment are joined, so a segment is one device of eight. A DC sweep
+       of all 64 codes over eight samples at slow gives the smallest step.
+       The model draws every unit's weight with a spread, and the documents
+       state the DAC as built (fingers on the pair's own gates and tail).
+     - Row trim_monotonic: smallest code step 0.327 LSB over eight samples
+       at slow (CI run 8516eb2), met. Model: every step positive in
        99.96 % of 10,000 draws at 10 % spread (``doc/model.rst``).
    * - LD-7
      - The drawn comparator was wire-bound: extracted, its decision took 58
@@ -315,11 +321,11 @@ with the logic in co-simulation. Eight findings followed, all serious.
      - ``layout/comparator.tcl`` draws an array of eight-unit rows, plus and
        minus fingers interleaved, the pair in the middle rows, segment lines
        local to their rows, drain channels holding only the drain pair, and
-       the StrongARM next to the array (6,545 um2 against 11,963 um2).
-     - Comparator rows on the extracted cell: decision 8.5 to 13.7 ns, LSB 0.698 to
-       0.758 mV, range -23.9 / +23.8 mV at slow, met; trip point at code
-       100000 2.80 mV (tt), 1.10 mV (ss) and 4.49 mV (ff), missed and
-       open (CI run 5a3b98e, ``doc/layout.rst``, ``signoff/pending``
+       the StrongARM next to the array (6,602 um2 against 11,963 um2).
+     - Comparator rows on the extracted cell: decision 9.0 to 14.0 ns, LSB
+       0.698 to 0.729 mV, range -19.1 / +26.7 mV at slow, met; trip point at
+       code 100000 4.78 mV (tt), 4.16 mV (ss) and 6.45 mV (ff), missed and
+       open (CI run 8516eb2, ``doc/layout.rst``, ``signoff/pending``
        comparator_layout).
    * - LD-8
      - The model's divider ratio was read 14 us after a 1 us ramp, and no
@@ -328,33 +334,32 @@ with the logic in co-simulation. Eight findings followed, all serious.
        measures the charge that TAP gives the comparator per clock period,
        and ``doc/offset_budget.rst`` budgets the shift, which calibration
        does not see.
-     - Rows model_error and tap_shift (printed): 1.78 mV (model 2.9995 V, transistors 2.9977 V, divider ratio 0.2000 at DC); TAP shift +0.059 to +0.065 mV at TAP.
+     - Rows model_error and tap_shift (printed): 6.73 mV (model 3.0023 V,
+       transistors 2.9956 V, CI run 8516eb2); TAP shift +0.23 to +0.26 mV
+       at TAP.
 
-State in CI run 5a3b98e
+State in CI run 8516eb2
 -----------------------
 
-Figures from the schematic of every block with the comparator extracted,
-unless a line says otherwise. The run was stopped after 73 minutes, during
-the offset samples. The core bench and the logic benches hold no comparator,
-and their figures here are those of CI run d1df53f. Every whole-circuit run
-of 5a3b98e that started finished.
+Figures from the schematic of every block, the comparator with its wire
+estimates, unless a line says otherwise. Every whole-circuit run finished.
 
 - DR-1: core_headroom 3.360 V and core_overdrive 0.189 V at slow (core
-  bench, no comparator), met. vplus_mean at slow 2.990 to 3.007 V, met.
-- DR-2: stress_ratio 1.825 to 1.928 over every corner and load except fast
-  and hot at 25 uA, where it is 2.039, missed with the segmented comparator
-  both extracted and as its schematic (``doc/failures/lsdrv.rst``); forward bias 0.224 to 0.300 V, met. The
-  start-up gave 1.844 to 1.921 and 0.344 to 0.375 V, met.
-- DR-3 and DR-9: efficiency 54.34 % at typical and 50 uA, met (stretch 55 %
-  missed). No-load supply 8.86 uA at typical, met.
+  bench), met. vplus_mean at slow 2.990 to 3.009 V, met.
+- DR-2: stress_ratio 1.809 to 1.929 over every corner and load, met;
+  forward bias 0.223 to 0.274 V, met. The start-up gave 1.845 to 1.922 and
+  0.344 to 0.375 V, met.
+- DR-3 and DR-9: efficiency 54.66 % at typical and 50 uA, met (stretch 55 %
+  missed). No-load supply 7.68 uA at typical, met.
 - DR-4 and R2-1: startup_forward_bias 0.344 to 0.375 V, met.
-- DR-5: every whole-circuit run calibrated with no invalid search step
-  (codes 28 and 29).
-- DR-6: with the extracted comparator in every bench the CI run would have
-  taken about two hours, against the 60 minutes and 200 core-minutes aimed
-  at (``signoff/pending``, ci_core_minutes).
-- DR-7: offset_cal missed on the extracted comparator (LD-5).
-- DR-8: comparator LSB 0.698, 0.758 and 0.746 mV at typical, slow and fast,
-  range -23.9 / +23.8 mV at slow, decision at most 13.7 ns, extracted, met.
+- DR-5: every whole-circuit run calibrated to code 31 with no invalid search
+  step; hold sample 3 gave no figure (``signoff/pending``).
+- DR-6: the CI run took 72 min 37 s and 474 core-minutes of user time, against the
+  60 minutes and 200 core-minutes aimed at (``signoff/pending``,
+  ci_core_minutes).
+- DR-7: offset_cal 40 of 40 on the schematic, met; open on the extracted
+  comparator (LD-5).
+- DR-8: comparator LSB 0.729, 0.727 and 0.698 mV at typical, slow and fast,
+  range -19.1 / +26.7 mV at slow, decision at most 14.0 ns, extracted, met.
 - R2-2: core_reverse_charge 2.13, 5.42 and 8.79 % at slow, typical and fast
   (core bench), met.

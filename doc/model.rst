@@ -227,7 +227,8 @@ The divider's ratio and unit resistance come from a DC operating point with
 V+ at 3.0 V. The rhigh bodies give the string a mode of about 5 us, and a
 transient read 14 us after a 1 us ramp gave 0.19927 in place of the 0.2000
 at DC (``doc/failures/model.rst``). The DC ratio and the TAP shift from the
-comparator's own sampling (0.059 mV at typical, ``doc/offset_budget.rst``)
+comparator's own sampling (0.059 mV at typical with the 0.5 um input
+switches of 25 December 2026, ``doc/offset_budget.rst``)
 leave most of the 0.78 mV between the two paths unexplained. The comparator
 deck steps V+ through its own divider, and that difference stays in the
 model's regulation path.

@@ -20,17 +20,11 @@ TAP at a different level in the instant that it is sampled.
 Budget at slow
 --------------
 
-Every figure below comes from the schematic of 25 December 2026, before the
-DAC was segmented and the cell redrawn, with the comparator's wire estimates
-as the models configuration simulated it then, at ss_1v08_0c. The runs are:
-
-* (A) ``signoff sim signoff/kawa_boost.toml comparator comparator_noise
-  --corner ss_1v08_0c``, 25 December 2026 at 22:33 UTC.
-* (B) ``signoff sim signoff/kawa_boost.toml tap_charge --corner ss_1v08_0c``,
-  25 December 2026 at 22:35 UTC.
-* (C) ``signoff run`` in CI run d1df53f, the offset bench with 40 mismatch
-  samples at ss_1v08_0c (``doc/results.rst``). Runs A and B gave the same
-  figures in that CI run.
+Every figure below comes from ``signoff run`` in CI run 8516eb2, on the
+schematic with the comparator's wire estimates as the models configuration
+simulates it, at ss_1v08_0c: the comparator and comparator_noise benches
+(A), the tap_charge bench (B) and the offset bench with 40 mismatch samples
+(C).
 
 .. list-table::
    :header-rows: 1
@@ -40,49 +34,48 @@ as the models configuration simulated it then, at ss_1v08_0c. The runs are:
      - Run
      - Seen by calibration
    * - Offset before calibration, one sigma
-     - 2.59 mV
+     - 1.70 mV
      - C
      - yes, removed within the trim range
    * - Trim range at slow (codes 000000 and 111111)
-     - -18.32 to +18.77 mV
+     - -18.08 to +19.85 mV
      - A
      - \-
    * - Trim LSB
-     - 0.589 mV
+     - 0.602 mV
      - A
      - \-
    * - Residual of the search, at most half an LSB
-     - 0.294 mV
+     - 0.301 mV
      - A
      - no
    * - Input-referred noise, one sigma (estimate)
-     - 0.386 mV
+     - 0.150 mV
      - A
      - no
    * - Input-referred noise, three sigma
-     - 1.16 mV
+     - 0.451 mV
      - A
      - no
    * - TAP shift where it is sampled, comparator pumping
-     - +0.067 mV (0.337 mV at V+)
+     - +0.293 mV (1.467 mV at V+)
      - B
      - no
    * - TAP shift where it is sampled, comparator skipping
-     - +0.060 mV (0.302 mV at V+)
+     - +0.262 mV (1.309 mV at V+)
      - B
      - no
 
 The trim range covers the offsets before calibration with room to spare. It
-reaches 7.1 sigma on the low side and 7.2 sigma on the high side.
+reaches 10.6 sigma on the low side and 11.7 sigma on the high side.
 
 After calibration the three terms that calibration does not remove add up,
-taken linearly and with noise at three sigma, to 0.294 + 1.16 + 0.067 =
-1.52 mV, half of the 3 mV that the specification allows. Noise takes the
-largest share. The offset bench (run C) found calibrated offsets of -1.31 to
-+0.71 mV in its 40 samples, wider than half an LSB. With its worst sample in
-place of the search residual, the sum is 1.31 + 1.16 + 0.067 = 2.54 mV, still
-within 3 mV. That bench is noiseless and reads the trip point at the pins, so
-neither the noise nor the TAP shift is in its figures.
+taken linearly and with noise at three sigma, to 0.301 + 0.451 + 0.293 =
+1.05 mV, a third of the 3 mV that the specification allows. The offset bench
+(run C) found calibrated offsets of -0.51 to +0.51 mV in its 40 samples.
+With its worst sample in place of the search residual, the sum is 0.51 +
+0.451 + 0.293 = 1.25 mV. That bench is noiseless and reads the trip point at
+the pins, so neither the noise nor the TAP shift is in its figures.
 
 TAP charge
 ----------
@@ -122,34 +115,34 @@ dec_high                          Share of the window with DEC high
 A positive shift means that TAP is higher than the unloaded divider, so the
 regulated V+ settles lower by the shift referred to V+.
 
-All figures below come from the schematic, from ``signoff sim
-signoff/kawa_boost.toml tap_charge`` at each corner on 25 December 2026
-between 22:35 and 22:39 UTC.
+All figures below come from the schematic, from the tap_charge bench in CI
+run 8516eb2, with the 2 um input switches.
 
 =====================  ==============  ==============  ==============
 Figure                 tt              ss_1v08_0c      ff_1v32_70c
 =====================  ==============  ==============  ==============
-skip_charge_fc         -0.0004 fC      -0.0001 fC      -0.0039 fC
-pump_charge_fc         -0.0004 fC      -0.0001 fC      -0.0047 fC
-skip_current_na        -0.0017 nA      -0.0005 nA      -0.0156 nA
-pump_current_na        -0.0017 nA      -0.0005 nA      -0.0187 nA
-skip_mean_shift_mv     -0.0003 mV      -0.0002 mV      +0.0029 mV
-pump_mean_shift_mv     -0.0003 mV      -0.0004 mV      +0.0036 mV
-skip_sampled_shift_mv  +0.059 mV       +0.060 mV       +0.065 mV
-pump_sampled_shift_mv  +0.059 mV       +0.067 mV       +0.066 mV
-skip_sampled_vplus_mv  +0.294 mV       +0.302 mV       +0.324 mV
-pump_sampled_vplus_mv  +0.297 mV       +0.337 mV       +0.330 mV
-sampled_settle_uv      0.60 to 0.61    0.23 to 0.28    1.6 to 1.8
+skip_charge_fc         -0.0049 fC      -0.0135 fC      -0.0118 fC
+pump_charge_fc         -0.0046 fC      -0.0125 fC      -0.0143 fC
+skip_current_na        -0.0195 nA      -0.0540 nA      -0.0471 nA
+pump_current_na        -0.0185 nA      -0.0501 nA      -0.0572 nA
+skip_mean_shift_mv     +0.0003 mV      +0.0142 mV      +0.0068 mV
+pump_mean_shift_mv     -0.0001 mV      +0.0122 mV      +0.0091 mV
+skip_sampled_shift_mv  +0.230 mV       +0.262 mV       +0.237 mV
+pump_sampled_shift_mv  +0.228 mV       +0.293 mV       +0.237 mV
+skip_sampled_vplus_mv  +1.149 mV       +1.309 mV       +1.186 mV
+pump_sampled_vplus_mv  +1.141 mV       +1.467 mV       +1.184 mV
+sampled_settle_uv      4.5 to 4.6      7.7             6.4 to 7.0
 skip_dec_high          0.000           0.000           0.000
 pump_dec_high          1.000           1.000           1.000
 =====================  ==============  ==============  ==============
 
-The net charge per period is at most 4.7 aC, so the mean of TAP moves by at
-most 3.6 uV. The charge that flows in and out of INP in every period (about
-15 fC at typical) sets a ripple on TAP. Late in the tracking half, where the
-switches open, TAP stands 59 to 68 uV above its mean at every corner,
-whichever way the comparator decides. That is the level that the comparator
-compares with VREF, so the sampled shift is the term of the budget.
+The net charge per period is at most 14 aC, so the mean of TAP moves by at
+most 14 uV. Late in the tracking half, where the switches open, TAP stands
+0.23 to 0.29 mV above its mean at every corner, whichever way the comparator
+decides. That is the level that the comparator compares with VREF, so the
+sampled shift is the term of the budget. With the 0.5 um switches of before
+it was 59 to 68 uV (schematic, 25 December 2026). The settle figures show that the bench's last window was
+still moving by 5 to 8 uV, which is small beside the shift.
 
 Note that the net charge is counted by a 10 fF capacitor that a copy of the
 INP current charges during the transient. In an earlier version of the deck

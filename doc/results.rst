@@ -1,15 +1,12 @@
 Results
 =======
 
-Every figure on this page comes from ``signoff run`` in CI run 5a3b98e
-(``.ci/run`` on a clean clone of commit 5a3b98e, eight cores), from the
-schematic of every block with the comparator as its extracted layout,
-unless a line says otherwise. The run was stopped after 73 minutes, during
-the offset samples, because it would have passed the CI limit, and sections
-of benches that had not run yet keep the figures of CI run d1df53f, on the
-comparator schematic of before the redraw. The core bench and the logic benches hold no
-comparator, and their figures are those of CI run d1df53f. The table of rows
-is in ``README.md``, and the items still open stand in ``signoff/pending``.
+Every figure on this page comes from ``signoff run`` in CI run 8516eb2
+(``.ci/run`` on a clean clone of commit 8516eb2, eight cores, 26 December
+2026), from the schematic of every block, the comparator with its wire
+estimates, unless a line says extracted or model. The drawn comparator is
+judged alone in ``signoff/comparator.toml``. The table of rows is in
+``README.md``, and the items still open stand in ``signoff/pending``.
 
 Doubler core (core bench, no regulation)
 ----------------------------------------
@@ -44,120 +41,121 @@ worst forward bias (V)    0.380      0.372      0.340
 Comparator
 ----------
 
-Extracted layout (comparator bench, ``signoff/comparator.toml`` and
-``signoff/kawa_boost.toml``):
+=========================  ==================  ==================  ==================
+Figure                     ss                  tt                  ff
+=========================  ==================  ==================  ==================
+offset at code 100000      0.93 / 4.16 mV      1.23 / 4.78 mV      1.80 / 6.45 mV
+trip at code 000000        -18.1 / -19.1 mV    -17.1 / -18.1 mV    -14.1 / -15.2 mV
+trip at code 111111        19.9 / 26.7 mV      18.9 / 27.8 mV      17.9 / 28.8 mV
+LSB                        0.602 / 0.727 mV    0.571 / 0.729 mV    0.508 / 0.698 mV
+decision time              8.3 / 14.0 ns       6.1 / 10.4 ns       5.4 / 9.0 ns
+supply current             1.77 / 3.01 uA      2.09 / 3.48 uA      2.63 / 4.22 uA
+=========================  ==================  ==================  ==================
 
-========================  =========  =========  =========
-Figure                    ss         tt         ff
-========================  =========  =========  =========
-offset at code 100000     1.10 mV    2.80 mV    4.49 mV
-trip at code 000000       -23.9 mV   -19.1 mV   -19.1 mV
-trip at code 111111       23.8 mV    24.8 mV    27.9 mV
-LSB                       0.758 mV   0.698 mV   0.746 mV
-decision time             13.7 ns    9.9 ns     8.5 ns
-supply current            2.82 uA    3.30 uA    4.00 uA
-========================  =========  =========  =========
+Each cell gives the schematic with its wire estimates (comparator bench of
+``signoff/kawa_boost.toml``), then the extracted layout (comparator bench of
+``signoff/comparator.toml``). The drawn cell (``doc/layout.rst``) is clean
+in the kit's DRC and in LVS, 6,602 um2, and ``signoff/comparator.toml`` gave
+SIGNOFF PASS. The planted layout fault (the half-LSB finger's switch gated
+by CAL) is caught by LVS. The kit-rule script measured 0 LU.b and 0
+wide-metal spacing violations, with every N+ part within 14.83 um of a
+substrate tie. The offset at code 100000 of the drawn cell misses its 1 mV
+row at every corner (``signoff/pending``, comparator_layout).
 
-The drawn cell (``doc/layout.rst``) is clean in the kit's DRC and in LVS,
-6,545 um2, and ``signoff/comparator.toml`` gave SIGNOFF PASS. The planted
-layout fault (the half-LSB finger's switch gated by CAL) is caught by LVS.
-The kit-rule script measured 0 LU.b and 0 wide-metal spacing violations,
-with every N+ part within 14.83 um of a substrate tie. The offset at code
-100000 misses its 1 mV row at typical and fast (``signoff/pending``).
-
-Input-referred noise at slow (comparator_noise) and the shift of TAP where
-the comparator samples it (tap_charge) had not run when CI run 5a3b98e was
-stopped. On the comparator schematic of before the redraw (CI run d1df53f)
-they were 386 uV rms and +0.059 to +0.065 mV (``doc/offset_budget.rst``).
+The trim sweep over eight mismatch samples at slow gave a smallest code step
+of 0.327 LSB (row trim_monotonic). Input-referred noise at slow is 150 uV
+rms (comparator_noise), and the sampling holds TAP 0.23 to 0.26 mV above
+the unloaded divider where the comparator samples it (tap_charge,
+``doc/offset_budget.rst``).
 
 Offset and calibration (offset bench, mismatch samples at ss)
 -------------------------------------------------------------
 
-The comparator extracted, the clock generator and divider as transistors,
-the logic as RTL in co-simulation, each trip point found by bisection. The
-29 samples that finished before the run was stopped gave offsets after
-calibration from -7.22 to +1.68 mV, five of them beyond 3 mV, so offset_cal
-misses on the drawn cell (``doc/failures/comparator.rst``). Before
-calibration the sigma was 3.43 mV (-4.14 to +9.29 mV). No sample took an
-invalid search step. The comparator schematic of before the redraw gave 40
-of 40 within 3 mV (-1.31 to +0.71 mV, CI run d1df53f).
+The comparator schematic, the clock generator and divider as transistors,
+the logic as RTL in co-simulation, each trip point found by bisection. All
+40 samples calibrated to -0.51 to +0.51 mV (rows offset_cal and
+offset_cal_stretch met), from -2.58 to +4.62 mV before calibration (sigma
+1.70 mV). No sample took an invalid search step. Six samples of the
+extracted cell, run by hand in a copy of the configuration with the
+comparator's layout key, calibrated to -0.08 to +0.28 mV
+(``signoff/pending``, offset_cal_extracted).
 
 Whole circuit
 -------------
 
-Every analog block as transistors with the comparator extracted, the
-calibration logic as its gate netlist in co-simulation behind kit cells
-(``README.md``). Every run finished, with no invalid search step.
+Every analog block as transistors, the calibration logic as its gate netlist
+in co-simulation behind kit cells (``README.md``). Every run finished, with
+code 31 at every corner and no invalid search step.
 
 Start-up (20 uA load, supply ramp 10 us, EN at 12.06 us):
 
 =============  ==========================================================
 Corner         Result
 =============  ==========================================================
-tt             V+ 3.011 V, start-up 33.25 us, stress ratio 1.883, worst
-               forward bias 0.355 V, code 29
-ss_1v08_0c     V+ 3.011 V, start-up 40.25 us, stress ratio 1.921, worst
-               forward bias 0.375 V, code 29
-ff_1v32_70c    V+ 3.019 V, start-up 27.25 us, stress ratio 1.844, worst
-               forward bias 0.344 V, code 28
+tt             V+ 3.011 V, start-up 32.00 us, stress ratio 1.881, worst
+               forward bias 0.355 V
+ss_1v08_0c     V+ 3.014 V, start-up 37.75 us, stress ratio 1.922, worst
+               forward bias 0.375 V
+ff_1v32_70c    V+ 3.020 V, start-up 26.25 us, stress ratio 1.845, worst
+               forward bias 0.344 V
 =============  ==========================================================
 
 Regulation (supply up from t = 0, VMID and V+ held until CAL_DONE at
-4.75 us, load on with CAL_DONE). Mean and ripple over the settled record,
-efficiency and supply current over the matched window:
+4.75 us, load on with CAL_DONE, record from 8 us after CAL_DONE). Mean and
+ripple over the settled record, efficiency and supply current over the
+matched window:
 
 =============  ========  ===========================================================
 Corner         Load      Result
 =============  ========  ===========================================================
-tt             0         V+ 3.012 V, ripple 28.9 mV, supply 8.86 uA, stress
-                         1.880, forward bias 0.275 V
-tt             25 uA     V+ 3.003 V, ripple 32.7 mV, efficiency 52.46 %, stress
-                         1.888, forward bias 0.278 V
-tt             50 uA     V+ 2.995 V, ripple 37.8 mV, efficiency 54.34 %, stress
-                         1.874, forward bias 0.272 V
-ss_1v08_0c     0         V+ 3.007 V, ripple 21.6 mV, supply 6.73 uA, stress
-                         1.928, forward bias 0.242 V
-ss_1v08_0c     25 uA     V+ 2.996 V, ripple 23.7 mV, efficiency 57.39 %, stress
-                         1.927, forward bias 0.230 V
-ss_1v08_0c     50 uA     V+ 2.990 V, ripple 28.6 mV, efficiency 59.34 %, stress
-                         1.911, forward bias 0.224 V
-ff_1v32_70c    0         V+ 3.015 V, ripple 36.9 mV, supply 17.40 uA, stress
-                         1.825, forward bias 0.264 V
-ff_1v32_70c    25 uA     V+ 3.007 V, ripple 40.5 mV, efficiency 45.07 %, stress
-                         **2.039**, forward bias 0.300 V
-ff_1v32_70c    50 uA     V+ 3.001 V, ripple 42.2 mV, efficiency 48.42 %, stress
-                         1.865, forward bias 0.264 V
+tt             0         V+ 3.012 V, ripple 28.8 mV, supply 7.68 uA, stress
+                         1.880, forward bias 0.274 V
+tt             25 uA     V+ 3.004 V, ripple 33.8 mV, efficiency 52.98 %, stress
+                         1.875, forward bias 0.270 V
+tt             50 uA     V+ 2.996 V, ripple 36.4 mV, efficiency 54.66 %, stress
+                         1.874, forward bias 0.270 V
+ss_1v08_0c     0         V+ 3.009 V, ripple 21.7 mV, supply 5.64 uA, stress
+                         1.929, forward bias 0.242 V
+ss_1v08_0c     25 uA     V+ 2.998 V, ripple 26.1 mV, efficiency 57.92 %, stress
+                         1.914, forward bias 0.223 V
+ss_1v08_0c     50 uA     V+ 2.990 V, ripple 31.1 mV, efficiency 59.57 %, stress
+                         1.912, forward bias 0.224 V
+ff_1v32_70c    0         V+ 3.015 V, ripple 34.1 mV, supply 17.00 uA, stress
+                         1.809, forward bias 0.255 V
+ff_1v32_70c    25 uA     V+ 3.009 V, ripple 37.6 mV, efficiency 45.48 %, stress
+                         1.839, forward bias 0.259 V
+ff_1v32_70c    50 uA     V+ 3.003 V, ripple 41.9 mV, efficiency 48.67 %, stress
+                         1.840, forward bias 0.260 V
 =============  ========  ===========================================================
 
-The stress ratio at fast and 25 uA misses its row (``doc/failures/lsdrv.rst``).
+Load step (0 to 50 uA at 7.06 us, back at 12.06 us): the lowest cycle
+average under load and the highest after release were 2.975 and 3.022 V at
+tt, 2.976 and 3.013 V at ss, and 2.977 and 3.017 V at ff.
 
-Load step (0 to 50 uA at 7.06 us, back at 12.06 us, CI run d1df53f): the lowest cycle average
-under load and the highest after release were 2.983 and 3.024 V at tt, 2.982
-and 3.012 V at ss, and 2.987 and 3.017 V at ff.
+Hold (regulation at 50 uA, slow, 8 mismatch samples): V+ 2.985 to 2.995 V
+and ripple 24.7 to 28.7 mV in seven samples, trim codes 26 to 33. Sample 3
+gave no figure, because the halves of its record differed by 5.3 mV while V+
+still settled after CAL_DONE (``doc/failures/comparator.rst``).
 
-Hold (regulation at 50 uA, slow, 8 mismatch samples, CI run d1df53f): V+ 2.980 to 2.996 V,
-ripple 23.0 to 29.9 mV, trim codes 20 to 35.
-
-Calibration with the logic as its 74 kit cells (CI run d1df53f): CAL_DONE
-17.77 CLK periods after EN at every corner, code 31, no invalid search step.
-A hand run at slow with the comparator extracted gave the same 17.77 periods.
+Calibration with the logic as its 74 kit cells: CAL_DONE 17.77 CLK periods
+after EN at every corner, code 31, no invalid search step.
 
 Regulator model
 ---------------
 
-The ``model`` bench (CI run d1df53f) fitted the model to the block runs at
-typical and compared it with its own whole-circuit run at 50 uA: mean V+ 2.9995 V in the
-model against 2.9977 V on the transistors, ``error_mv = 1.778`` (row
-model_error, at most 20 mV). The model's ripple at 50 uA is 50.1 mV against
-36.7 mV and its efficiency 55.34 % against 54.94 % (``doc/model.rst``).
+The ``model`` bench fitted the model to the block runs at typical and
+compared it with its own whole-circuit run at 50 uA: mean V+ 3.0023 V in the
+model against 2.9956 V on the transistors, ``error_mv = 6.728`` (row
+model_error, at most 20 mV). The model's ripple at 50 uA is 45.4 mV against
+36.4 mV and its efficiency 55.04 % against 54.66 % (``doc/model.rst``).
 
 The model records at typical come from ``make model_records`` with
-``model/typical.params`` (model), which hold the parameters of this run.
+``model/typical.params`` (model).
 
 Calibration logic
 -----------------
 
-In CI run d1df53f the self-checking testbench in the model (row logic_bench) made 2,771
+The self-checking testbench in the model (row logic_bench) made 2,771
 checks with no failure, and the reset test in Icarus 46 checks with no
 unknown output. The stock OpenROAD flow routed the logic with no violation,
 and OpenSTA on its routed netlist with 5 % derate gave a worst setup slack of
@@ -167,11 +165,8 @@ and OpenSTA on its routed netlist with 5 % derate gave a worst setup slack of
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy. In CI run
-5a3b98e the layout fault of ``signoff/comparator.toml`` was caught. The run
-was stopped before the faults of ``signoff/kawa_boost.toml``; the segment
-fault replaces the MSB-group fault of the binary DAC, and the other two were
-caught in CI run d1df53f.
+Each fault is a patch that ``signoff run`` applies to a copy. In CI run 8516eb2 every fault was caught: the three of
+``signoff/kawa_boost.toml`` and the layout fault of ``signoff/comparator.toml``.
 
 =========================  ===================================  ==========================
 Fault                      Slip                                 Caught by

@@ -352,8 +352,14 @@ drain_plus to plus 5.81 fF against drain_minus to minus 6.41 fF, and
 out_plus to plus 6.23 fF against out_minus to minus 6.55 fF. CKC couples
 0.96 fF to out_plus and 0.02 fF to out_minus. Made equal in a copy of the
 extracted netlist, the couplings onto plus and minus moved the offset by only
-0.3 mV. Cause: not found yet. Fix: none yet. It stands in
-``signoff/pending`` under comparator_layout.
+0.3 mV.
+
+With the segments' finger drains joined and the 2 um input switches, the
+trip point at code 100000 of the extracted cell is 4.78 mV at typical,
+4.16 mV at slow and 6.45 mV at fast, against 0.93 to 1.80 mV on the
+schematic (CI run 8516eb2). Calibration removes it, but the cause in the
+drawing is not found yet. Fix: none yet. It stands in ``signoff/pending``
+under comparator_layout.
 
 Offset after calibration on the extracted cell
 ----------------------------------------------
@@ -382,10 +388,12 @@ Fix: the eight input switches are 2 um wide (two 1 um fingers). At the end
 of tracking both gates now sit about 0.7 mV above their source, alike on
 both sides to within 0.1 mV, in either mode. Six samples at ss_1v08_0c
 calibrated to -0.23 to +0.43 mV on the schematic, against -1.93 to +1.33 mV
-with the same draws and 0.5 um switches, and three samples of the extracted
-cell calibrated to -0.01 to +0.28 mV (hand runs of ``signoff sim
+with the same draws and 0.5 um switches, and six samples of the extracted
+cell calibrated to -0.08 to +0.28 mV (hand runs of ``signoff sim
 signoff/kawa_boost.toml offset``, 26 December 2026, the extracted cell by a
-copy of the configuration with the comparator's layout key).
+copy of the configuration with the comparator's layout key, samples 1 to 3
+and three of a second seed). In CI run 8516eb2 all 40 samples of the
+schematic calibrated to -0.51 to +0.51 mV.
 
 Segments simulated unit by unit
 -------------------------------
@@ -426,7 +434,11 @@ loop held V+ low.
 Fix: none in the cell yet. A latch that lets CAL change the switches only
 while CKC is high would keep the whole tracking phase in one mode. The record
 of a loaded regulation run now starts 8 us after CAL_DONE in place of 3 us,
-so that the record holds the settled loop.
+which gave figures for every regulation run of CI run 8516eb2. At slow the
+divider settles more slowly, and hold sample 3 of that run still gave no
+figure: its halves differed by 5.3 mV, with V+ climbing from 2.974 to
+2.987 V between 6 and 20 us. vplus_mismatch and hold_search stand in
+``signoff/pending`` until the latch is built.
 
 Sign-off time with the extracted cell
 -------------------------------------
@@ -440,5 +452,11 @@ samples ran for more than 14 minutes against about 2, and after 73 minutes the
 run was still in the offset samples, with the hold, step, calibration and
 model benches to come. It would have passed the two hours that CI allows, so
 the run was stopped and the models configuration simulates the comparator
-schematic with its wire estimates again. Fix: none yet. A cheaper sign-off of
-the drawn cell, or fewer devices in it, must come first.
+schematic with its wire estimates again.
+
+With the segments merged and the 2 um switches, an offset sample of the
+extracted cell still took 350 to 410 s against about 80 s for the schematic
+(hand runs sharing the cores, 26 December 2026), so the 40 samples alone
+would take about four core-hours. The models configuration keeps the
+schematic, and offset_cal on the extracted cell stands in
+``signoff/pending`` under offset_cal_extracted with the hand-run figures.

@@ -136,6 +136,10 @@ estimates, gave 2.0387 in the same run (hand run of ``signoff sim``, 26
 December 2026), so the drawn cell is not the cause. The comparator of before
 the redraw gave 1.839 there (CI run d1df53f), and the other regulation runs
 of 5a3b98e stayed below 2.0. The calibrated code (28 at fast) changed with
-the new DAC, and with it the order of pumped and skipped half-cycles. Cause:
-not found yet. Fix: none yet. The row stress_ratio stands in
-``signoff/pending``.
+the new DAC, and with it the order of pumped and skipped half-cycles.
+
+With the segments merged into devices of eight and the 2 um input switches,
+the same run gave 1.839 (CI run 8516eb2), and every regulation run stayed
+at or below 1.929, so the row is met again. The calibrated code there is 31,
+as with the old comparator. The cause of the 2.039 was not found, and no
+change was made to lsdrv for it.

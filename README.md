@@ -49,69 +49,68 @@ the comparator offset.
 
 ## Results
 
-Figures from CI run 5a3b98e (`.ci/run` on a clean clone of commit 5a3b98e
-with an empty HOME, eight cores), which simulated the comparator as its
-extracted layout in every bench. That run was stopped after 73 minutes, in
-the middle of the 40 offset samples, because its projected length passed the
-two hours that CI allows, so the models configuration now simulates the
-comparator schematic with its wire estimates again (`signoff/pending`,
-comparator_layout). Rows marked d1df53f come from CI run d1df53f (51 minutes,
-every row run), on the comparator schematic of before the redraw; the core
-bench and the logic benches hold no comparator. Rows marked hand run come from
-`signoff sim` runs of the present configuration on 26 December 2026. No full
-CI run of the present configuration has been made yet. A row marked open
-stands in `signoff/pending` with its reason. Corners: tt is 1.2 V, 27 C; ss is
-1.08 V, 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x.
-Where a row holds at several corners, the figure nearest its limit is given
-with its corner. The datasheet is `doc/datasheet.md`.
+Figures from CI run 8516eb2 (`.ci/run` on a clean clone of commit 8516eb2
+with an empty HOME, eight cores, 26 December 2026). Every block is its
+schematic there, the comparator with its wire estimates, and the comparator's
+own configuration judges its extracted layout. Rows marked hand run come
+from `signoff sim` runs of the same commit. A row marked open stands in
+`signoff/pending` with its reason. Corners: tt is 1.2 V, 27 C; ss is 1.08 V,
+0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x. Where a row
+holds at several corners, the figure nearest its limit is given with its
+corner. Every whole-circuit run finished. The datasheet is
+`doc/datasheet.md`.
 
 | Row | Limit | Measured | Corner | Source | State |
 |---|---|---|---|---|---|
-| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | 3.011 V | tt | schematic, comparator extracted | met |
-| function: the same at every corner | 2.88 to 3.12 V | 3.011 V (ss), 3.011 V (tt), 3.019 V (ff) | all | schematic, comparator extracted | met |
-| startup_us | at most 100 us | 40.25 us | ss | schematic, comparator extracted | met |
-| stress_ratio_startup | at most 2.0 | 1.921 | ss | schematic, comparator extracted | met |
-| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 2.990 V (ss, 50 uA) to 3.015 V (ff, 0 uA) | all | schematic, comparator extracted | met |
-| ripple_pp, 0 to 50 uA | at most 100 mV | 42.2 mV | ff, 50 uA | schematic, comparator extracted | met |
-| stress_ratio, 0 to 50 uA | at most 2.0 | 2.039 | ff, 25 uA | schematic, comparator extracted | missed, open |
-| efficiency, 50 uA | at least 45 % | 54.34 % | tt | schematic, comparator extracted | met |
-| efficiency_stretch | at least 55 % | 54.34 % | tt | schematic, comparator extracted | stretch, missed |
-| iq_noload | at most 12 uA | 8.86 uA | tt | schematic, comparator extracted | met |
-| offset_cal, 40 samples | at least 39 of 40 within 3 mV | extracted: 5 of the 29 finished samples beyond 3 mV (-7.22 to +1.68 mV, 5a3b98e); schematic of the segmented DAC: 6 of 6 hand-run samples within 3 mV (-2.20 to +0.68 mV) | ss | comparator extracted or schematic, logic as RTL | open on the extracted cell |
-| offset_cal_stretch | 39 of 40 within 1.5 mV | missed on the extracted cell (5a3b98e); 4 of 6 on the schematic (hand run) | ss | comparator extracted; schematic | stretch, missed |
-| offset_precal (printed) | | sigma 3.43 mV, -4.14 to +9.29 mV over 29 samples | ss | comparator extracted (5a3b98e) | printed |
-| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.980 to 2.996 V (d1df53f); segmented schematic: 2.964 to 3.026 V in 6 samples, 2 stopped (hand run) | ss | schematic | open |
-| step, 0 to 50 uA and back | 2.88 to 3.12 V | 2.982 V (ss) to 3.024 V (tt) | all | schematic (d1df53f) | met |
-| model_error | at most 20 mV | 1.78 mV (model 2.9995 V, transistors 2.9977 V) | tt | model and schematic (d1df53f) | met |
-| logic_bench | 0 failures | 0 in 2,771 checks | tt | model with the RTL, Verilator (d1df53f) | met |
+| function_tt: V+ after start-up, 20 uA | 2.88 to 3.12 V | 3.011 V | tt | schematic | met |
+| function: the same at every corner | 2.88 to 3.12 V | 3.014 V (ss), 3.011 V (tt), 3.020 V (ff) | all | schematic | met |
+| startup_us | at most 100 us | 37.75 us | ss | schematic | met |
+| stress_ratio_startup | at most 2.0 | 1.922 | ss | schematic | met |
+| vplus_mean, 0 to 50 uA | 2.88 to 3.12 V | 2.990 V (ss, 50 uA) to 3.015 V (ff, 0 uA) | all | schematic | met |
+| ripple_pp, 0 to 50 uA | at most 100 mV | 41.9 mV | ff, 50 uA | schematic | met |
+| stress_ratio, 0 to 50 uA | at most 2.0 | 1.929 | ss, 0 uA | schematic | met |
+| efficiency, 50 uA | at least 45 % | 54.66 % | tt | schematic | met |
+| efficiency_stretch | at least 55 % | 54.66 % | tt | schematic | stretch, missed |
+| iq_noload | at most 12 uA | 7.68 uA | tt | schematic | met |
+| offset_cal, 40 samples | at least 39 of 40 within 3 mV | 40 of 40, -0.51 to +0.51 mV | ss | comparator schematic, logic as RTL | met on the schematic; open on the extracted cell |
+| offset_cal_stretch | 39 of 40 within 1.5 mV | 40 of 40 | ss | comparator schematic | stretch, met |
+| offset_precal (printed) | | sigma 1.70 mV, -2.58 to +4.62 mV | ss | comparator schematic | printed |
+| offset_cal on the extracted cell | 3 mV | 6 samples within -0.08 to +0.28 mV (hand run) | ss | comparator extracted | open (offset_cal_extracted) |
+| vplus_mismatch, 8 samples | 2.88 to 3.12 V | 2.985 to 2.995 V in 7 samples; sample 3 gave no figure (record not settled) | ss | schematic | open |
+| step, 0 to 50 uA and back | 2.88 to 3.12 V | 2.975 V to 3.022 V (tt) | all | schematic | met |
+| model_error | at most 20 mV | 6.73 mV (model 3.0023 V, transistors 2.9956 V) | tt | model and schematic | met |
+| logic_bench | 0 failures | 0 in 2,771 checks | tt | model with the RTL, Verilator | met |
 | logic_reset | 0 unknown outputs | 0 in 46 checks | RTL | Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 79.2 ns, 0.126 ns | slow, fast, 5 % derate | stock OpenROAD flow, routed (d1df53f) | met |
-| calibration_periods, calibration_search (own) | at most 40, 0 invalid steps | 17.77, 0 at every corner (d1df53f); 17.77, 0 at ss with the comparator extracted (hand run) | all | schematic, logic as kit cells | met |
-| startup_search, regulation_search (own) | 0 invalid steps | 0 in each of the 12 runs, codes 28 and 29 (5a3b98e); step and hold 0 (d1df53f) | all | schematic, logic in co-simulation, comparator extracted | met |
-| offset_search (own) | 0 invalid steps | 0 in the 29 finished samples (5a3b98e) | ss | RTL in co-simulation, comparator extracted | met |
-| startup_forward_bias (own) | at most 0.4 V | 0.375 V | ss | schematic, comparator extracted | met |
-| regulation_forward_bias (own) | at most 0.4 V | 0.300 V | ff, 25 uA | schematic, comparator extracted | met |
-| model_efficiency, model_vplus (own) | at least 45 %, 2.88 to 3.12 V | 55.34 %, 2.9995 V | tt | model (d1df53f) | met |
-| core_headroom, core_overdrive, core_reverse_charge, core_startup (own) | 3.3 V, 0.1 V, 15 %, 2.88 V | 3.360 V, 0.189 V, 8.79 % (ff), 2.910 V | ss, ff | schematic (d1df53f) | met |
-| comparator_lsb (own) | at most 1.0 mV | 0.711 mV (ss), schematic with estimates, hand run; 0.758 mV (ss) extracted | all | schematic; extracted | met |
-| comparator_range_low, comparator_range_high (own) | at most -16 mV, at least 16 mV | -23.0 mV, 21.8 mV (hand run); -23.9 mV, 23.8 mV extracted | ss | schematic; extracted | met |
-| comparator_decision (own) | at most 40 ns | 8.0 ns (ss, hand run); 13.7 ns (ss) extracted | all | schematic; extracted | met |
-| comparator trip point at code 100000 | -1 to 1 mV on the drawn cell | 4.49 mV (ff), 2.80 mV (tt), 1.10 mV (ss) | all | extracted (5a3b98e) | missed, open (comparator_layout) |
-| trim_monotonic (own), 8 samples | every code step at least 0.01 LSB | 0.523 LSB (hand run); 0.643 LSB extracted (hand run) | ss | schematic; extracted | met |
-| comparator_noise, tap_shift (own, printed) | | 386 uV rms; +0.06 mV at TAP | ss, all | schematic before the redraw (d1df53f) | printed |
-| comparator lsb (signoff/comparator.toml) | at most 1.0 mV | 0.698, 0.758, 0.746 mV | tt, ss, ff | extracted | met |
-| comparator DRC and LVS | clean | clean, 6,545 um2 | | drawn | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 79.2 ns, 0.126 ns | slow, fast, 5 % derate | stock OpenROAD flow, routed | met |
+| calibration_periods, calibration_search (own) | at most 40, 0 invalid steps | 17.77, 0 at every corner | all | schematic, logic as kit cells | met |
+| startup_search, regulation_search, step_search (own) | 0 invalid steps | 0 in each of the 15 runs, code 31 | all | schematic, logic in co-simulation | met |
+| hold_search (own) | 0 invalid steps | 0 in 7 samples; sample 3 not read | ss | schematic, logic in co-simulation | open |
+| offset_search (own) | 0 invalid steps | 0 in 40 samples | ss | RTL in co-simulation | met |
+| startup_forward_bias (own) | at most 0.4 V | 0.375 V | ss | schematic | met |
+| regulation_forward_bias (own) | at most 0.4 V | 0.274 V | tt, 0 uA | schematic | met |
+| model_efficiency, model_vplus (own) | at least 45 %, 2.88 to 3.12 V | 55.04 %, 3.0023 V | tt | model | met |
+| core_headroom, core_overdrive, core_reverse_charge, core_startup (own) | 3.3 V, 0.1 V, 15 %, 2.88 V | 3.360 V, 0.189 V, 8.79 % (ff), 2.910 V | ss, ff | schematic | met |
+| comparator_lsb (own) | at most 1.0 mV | 0.602 mV | ss | comparator schematic | met |
+| comparator_range_low, comparator_range_high (own) | at most -16 mV, at least 16 mV | -18.1 mV, 19.9 mV | ss | comparator schematic | met |
+| comparator_decision (own) | at most 40 ns | 8.3 ns | ss | comparator schematic | met |
+| trim_monotonic (own), 8 samples | every code step at least 0.01 LSB | 0.327 LSB | ss | comparator schematic | met |
+| comparator_noise, tap_shift (own, printed) | | 150 uV rms; +0.23 to +0.26 mV at TAP | ss, all | comparator schematic | printed |
+| comparator lsb (signoff/comparator.toml) | at most 1.0 mV | 0.729 mV (tt), 0.727 mV (ss), 0.698 mV (ff) | all | extracted | met |
+| comparator range and decision, drawn cell | -16 / +16 mV at ss, 40 ns | -19.1 / +26.7 mV, 14.0 ns (ss) | all | extracted | met |
+| comparator trip point at code 100000, drawn cell | -1 to 1 mV | 4.78 mV (tt), 4.16 mV (ss), 6.45 mV (ff) | all | extracted | missed, open (comparator_layout) |
+| comparator DRC and LVS | clean | clean, 6,602 um2 | | drawn | met |
 | LU.b and wide-metal spacing (make kit_rules) | 0 violations | 0 and 0, farthest N+ 14.83 um from a tie | | drawn | met |
-| planted faults | each caught | 1 of 1 in `signoff/comparator.toml` (layout: LVS, 5a3b98e); in `signoff/kawa_boost.toml` the segment lines swapped (range rows), divider units 100 times short (model rows) and logic bit index off by one (logic_bench): not run in 5a3b98e, which was stopped first; the divider and logic faults were caught in d1df53f | | | met where run; the segment fault not yet run in CI |
+| planted faults | each caught | 3 of 3 in `signoff/kawa_boost.toml` (segment lines swapped: comparator_range_high; divider units 100 times short: model rows; search bit index off by one: logic_bench), 1 of 1 in `signoff/comparator.toml` (layout: LVS) | | | met |
 
-On the drawn and extracted comparator the LSB, the trim range and the
-decision time meet the comparator's rows, but its trip point at code 100000
-(2.80 mV at typical, 4.49 mV at fast) and the offset after calibration
-(5 of 29 samples beyond 3 mV) miss, and the sign-off with the extracted cell
-in every bench runs past the CI limit. These stand open in `signoff/pending`
-(`doc/layout.rst`, `doc/failures/comparator.rst`). The block benches also ran
-at the crossings of the ranges, outside CI, on the earlier schematic
-(`doc/crossings.rst`).
+The drawn comparator meets its LSB, range and decision rows after
+extraction, and with the 2 um input switches its calibration leaves every
+hand-run sample within 0.3 mV, but its trip point at code 100000 sits 4 to
+6.5 mV off, and offset_cal with its 40 samples is judged on the comparator
+schematic, because on the extracted cell it would not fit the sign-off's
+time. Hold sample 3 gives no figure, because V+ still settles after
+CAL_DONE. These stand open in `signoff/pending` (`doc/layout.rst`,
+`doc/failures/comparator.rst`). The block benches also ran at the crossings
+of the ranges, outside CI, on an earlier schematic (`doc/crossings.rst`).
 
 ## Whole-circuit simulation
 
