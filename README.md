@@ -53,7 +53,8 @@ Figures from CI run 8516eb2 (`.ci/run` on a clean clone of commit 8516eb2
 with an empty HOME, eight cores, 26 December 2026). Every block is its
 schematic there, the comparator with its wire estimates, and the comparator's
 own configuration judges its extracted layout. Rows marked hand run come
-from `signoff sim` runs of the same commit. A row marked open stands in
+from `signoff sim` runs of the same sources, the extracted offset samples in
+a copy of the configuration with the comparator's layout key. A row marked open stands in
 `signoff/pending` with its reason. Corners: tt is 1.2 V, 27 C; ss is 1.08 V,
 0 C, slow MOS, MIM 0.9x; ff is 1.32 V, 70 C, fast MOS, MIM 1.1x. Where a row
 holds at several corners, the figure nearest its limit is given with its
