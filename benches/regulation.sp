@@ -33,12 +33,12 @@ bload_level load_level 0 v = {iload} * min(1, max(0, (v(cal_done) - {0.25 * vdd}
 .control
 * run in steps until the record after settling holds enough pump events
 * With load the record starts 8 us after CAL_DONE and holds 20 pumped
-* half-cycles. The wait covers the divider, which needs about 5 us to settle
-* once the comparator starts to sample TAP. Without load the first event
-* after CAL_DONE starts from the held state and lifts VMID by about 0.13 V at
-* slow, which the long skip period after it keeps, so the record starts after
-* the second event and ends at the third event after that, which closes two
-* whole skip periods.
+* half-cycles. The wait covers two of the divider's time constants of about
+* 4 us, over which TAP returns from the charge that it takes when CAL falls.
+* Without load the first event after CAL_DONE starts from the held state and
+* lifts VMID by about 0.13 V at slow, which the long skip period after it
+* keeps, so the record starts after the second event and ends at the third
+* event after that, which closes two whole skip periods.
 let checkpoint = t_first
 let enough = 0
 stop when time > $&checkpoint

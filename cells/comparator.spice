@@ -38,9 +38,9 @@ xinv_minus_p track_minus_low track_minus VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * input sampling switches, identical on both sides
 * They track while CKC is low and hold through the decision, so the kickback
 * stays on the gates and TAP and VREF see no charge that depends on CAL.
-* Wide, because the decision kicks the 2.5 pF of gates down by about 0.3 V
-* and both gates must settle alike before CKC rises, through either path,
-* at slow where both devices are near threshold at 0.6 V.
+* Wide, because the decision kicks both gates down by 0.3 to 0.43 V and
+* both must settle alike before CKC rises, through either path, at slow
+* where both devices are near threshold at 0.6 V.
 xplus_inp_n plus track_inp INP VSS sg13_lv_nmos w=2u l=0.13u
 xplus_inp_p plus track_inp_low INP VDD sg13_lv_pmos w=2u l=0.13u
 xplus_inn_n plus track_ref INN VSS sg13_lv_nmos w=2u l=0.13u

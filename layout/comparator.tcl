@@ -896,13 +896,6 @@ proc tap_stack {x y} {
     via via3 m3 v m4 v $x $y
 }
 
-# a finger drain up to its segment's joining line
-proc join_via {x y} {
-    via via1 m1 v m2 s $x $y
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    via via2 m2 s m3 h $x $y
-}
-
 # A segment row's tap reaches its shield through pads no taller than a line,
 # stretched outwards, so its Metal3 keeps the rule space to the joining line.
 proc tie_stack {x y} {
@@ -916,8 +909,8 @@ proc tie_stack {x y} {
     via via3 m3 h m4 v $x $y
 }
 
-# a source column to the row's tail line
-proc tail_via {x y} {
+# a contact column up to a Metal3 line along the row
+proc column_via {x y} {
     via via1 m1 v m2 s $x $y
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     via via2 m2 s m3 h $x $y
@@ -962,7 +955,7 @@ for {set r 0} {$r < $array_count} {incr r} {
         lassign [label_at $shape G1 $x $unit_y] gx gy
         stub [expr {$normal ? "minus" : "plus"}] $gx $gy $gate_channel
         lassign [label_at $shape S1 $x $unit_y] sx sy
-        tail_via $sx $tail_y
+        column_via $sx $tail_y
         lappend tail_xs $sx
         foreach end {left right} label {D0 D1} {
             lassign [label_at $shape $label $x $unit_y] dx dy
@@ -1032,7 +1025,7 @@ for {set r 0} {$r < $array_count} {incr r} {
         dict for {key dx} $drains {
             lassign [split $key ,] s end
             if {[drain_side $s $end] ne $polarity} {continue}
-            join_via $dx $line_y
+            column_via $dx $line_y
             lappend xs $dx
         }
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$line_y - 0.1}] \
